@@ -1,0 +1,2 @@
+report_checks -path_delay max -scenes slow -format slack_only -digits 3 > $::env(REPORTS_DIR)/6_setup_slow.rpt
+report_checks -path_delay min -scenes fast -format slack_only -digits 3 > $::env(REPORTS_DIR)/6_hold_fast.rpt
