@@ -23,10 +23,13 @@ xrst2 rst rstn vdd vss sg13g2_inv_8
 * first ready never waits for it
 
 * first comparator clock
-xck1a ck1n ckn vdd vss sg13g2_inv_2
+xck1d trkd trk vdd vss sg13g2_buf_2
+xck1a ck1g ck trkd vdd vss sg13g2_nor2_2
+xck1b ck1n ck1g vdd vss sg13g2_inv_2
 xck1 ck1 ck1n vdd vss sg13g2_inv_4
-* taken from the inverted clock two stages after the pd gate, so comparator 1 fires about
-* 0.1 ns after the falling edge and after trk has opened the samplers
+* rises a buffer after trk has fallen, about 0.45 ns after the falling edge, because the
+* sampler's gate takes that long to fall and a comparator fired earlier decides on a top
+* plate that still follows the input; it falls with the clock
 
 * track window
 xtrk trk ckn ckdn vdd vss sg13g2_nor2_2
@@ -53,12 +56,18 @@ xdac vdd vrefp vss holdd topp topn dp1 dp2 dp3 dp4 dp5 dn1 dn2 dn3 dn4 dn5
 xbias vdd vss ibias pd nbias bias
 
 * slices
-xs1 vdd vss ck1 topp topn vcm boost nbias trim0 trim1 trim2 trim3 trim4 trim5 rst cal dp1 dn1 dpb1 dnb1 ck2 slice
+xs1 vdd vss ck1 topp topn vcm boost nbias trim0 trim1 trim2 trim3 trim4 trim5 rst cal dp1 dn1 dpb1 dnb1 rdy1 slice
 xs2 vdd vss ck2 topp topn vcm boost nbias trim6 trim7 trim8 trim9 trim10 trim11 rst cal dp2 dn2 dpb2 dnb2 ck3 slice
 xs3 vdd vss ck3 topp topn vcm boost nbias trim12 trim13 trim14 trim15 trim16 trim17 rst cal dp3 dn3 dpb3 dnb3 ck4 slice
 xs4 vdd vss ck4 topp topn vcm boost nbias trim18 trim19 trim20 trim21 trim22 trim23 rst cal dp4 dn4 dpb4 dnb4 ck5 slice
 xs5 vdd vss ck5 topp topn vcm boost nbias trim24 trim25 trim26 trim27 trim28 trim29 rst cal dp5 dn5 dpb5 dnb5 ck6 slice
 xs6 vdd vss ck6 topp topn vcm boost nbias trim30 trim31 trim32 trim33 trim34 trim35 rst cal dp6 dn6 dpb6 dnb6 done slice
+
+* second comparator clock
+xck2a rdy1n rdy1 vdd vss sg13g2_inv_2
+xck2 ck2 rdy1n vdd vss sg13g2_inv_4
+* two inverters, about 40 ps, give the 16 Cu step of bit 1 time to settle before
+* comparator 2 integrates; the later steps are half as large or less and need none
 
 * capture gates
 xq1 b1 dn1 ck1 vdd vss sg13g2_nor2b_1

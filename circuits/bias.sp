@@ -10,15 +10,16 @@ xsw ibias pdb nbias vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u p
 * no current flows; 2 um drops under 20 mV at 10 uA
 
 * mirror diode
-xd nbias nbias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-* ten trim units of 0.4/2 um; long for matching to the units and a low gm/ID near 10
+xd nbias nbias vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+* two and a half trim units of 0.2/0.5 um, so a unit carries 4 uA; the same length as
+* the units and about 0.2 V of overdrive
 
 * hold-down
 xoff nbias pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 * grounds nbias in power-down so that no trim source leaks
 
 * decoupling
-xc nbias vss cap_cmim w=8u l=8u
-* about 100 fF against the kick through 378 trim-unit gate overlaps when the six
-* comparators fire; with 10 uA it settles far inside 40 ns
+xc nbias vss cap_cmim w=18u l=18u
+* about 0.5 pF against the kick through the trim sinks' overlaps when the six comparators'
+* integration nodes fall; with 10 uA it settles inside 40 ns
 .ends

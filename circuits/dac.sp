@@ -6,30 +6,30 @@ xhbn holdb hold vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.
 xhbp holdb hold vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3u pd=3u
 
 * bit 1, 16 cu a half
-xsp1n1 sp1 dpb1 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
-xsp1n2 sp1 hold vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
-xsp1p1 sp1m dpb1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.48p ad=0.48p ps=3.8u pd=3.8u
-xsp1p2 sp1 hold sp1m vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.48p ad=0.48p ps=3.8u pd=3.8u
-xsbp1n1 sbp1 dp1 sbp1m vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
-xsbp1n2 sbp1m holdb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
-xsbp1p1 sbp1 dp1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
-xsbp1p2 sbp1 holdb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
-xbp1rn bp1r sp1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xbp1rp bp1r sp1 vrefp vrefp sg13_lv_pmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
-xbn1gn bn1g sbp1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xbn1gp bn1g sbp1 vrefp vrefp sg13_lv_pmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
-xsn1n1 sn1 dnb1 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
-xsn1n2 sn1 hold vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
-xsn1p1 sn1m dnb1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.48p ad=0.48p ps=3.8u pd=3.8u
-xsn1p2 sn1 hold sn1m vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.48p ad=0.48p ps=3.8u pd=3.8u
-xsbn1n1 sbn1 dn1 sbn1m vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
-xsbn1n2 sbn1m holdb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
-xsbn1p1 sbn1 dn1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
-xsbn1p2 sbn1 holdb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
-xbn1rn bn1r sn1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xbn1rp bn1r sn1 vrefp vrefp sg13_lv_pmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
-xbp1gn bp1g sbn1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xbp1gp bp1g sbn1 vrefp vrefp sg13_lv_pmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xsp1n1 sp1 dpb1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3u pd=3u
+xsp1n2 sp1 hold vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3u pd=3u
+xsp1p1 sp1m dpb1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.72p ad=0.72p ps=5.4u pd=5.4u
+xsp1p2 sp1 hold sp1m vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.72p ad=0.72p ps=5.4u pd=5.4u
+xsbp1n1 sbp1 dp1 sbp1m vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3u pd=3u
+xsbp1n2 sbp1m holdb vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3u pd=3u
+xsbp1p1 sbp1 dp1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3u pd=3u
+xsbp1p2 sbp1 holdb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3u pd=3u
+xbp1rn bp1r sp1 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xbp1rp bp1r sp1 vrefp vrefp sg13_lv_pmos w=12u l=0.13u ng=1 as=3.6p ad=3.6p ps=24.6u pd=24.6u
+xbn1gn bn1g sbp1 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xbn1gp bn1g sbp1 vrefp vrefp sg13_lv_pmos w=12u l=0.13u ng=1 as=3.6p ad=3.6p ps=24.6u pd=24.6u
+xsn1n1 sn1 dnb1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3u pd=3u
+xsn1n2 sn1 hold vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3u pd=3u
+xsn1p1 sn1m dnb1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.72p ad=0.72p ps=5.4u pd=5.4u
+xsn1p2 sn1 hold sn1m vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.72p ad=0.72p ps=5.4u pd=5.4u
+xsbn1n1 sbn1 dn1 sbn1m vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3u pd=3u
+xsbn1n2 sbn1m holdb vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3u pd=3u
+xsbn1p1 sbn1 dn1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3u pd=3u
+xsbn1p2 sbn1 holdb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3u pd=3u
+xbn1rn bn1r sn1 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xbn1rp bn1r sn1 vrefp vrefp sg13_lv_pmos w=12u l=0.13u ng=1 as=3.6p ad=3.6p ps=24.6u pd=24.6u
+xbp1gn bp1g sbn1 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xbp1gp bp1g sbn1 vrefp vrefp sg13_lv_pmos w=12u l=0.13u ng=1 as=3.6p ad=3.6p ps=24.6u pd=24.6u
 xcp1r topp bp1r cap_cmim w=1.77u l=1.77u m=16
 xcp1g topp bp1g cap_cmim w=1.77u l=1.77u m=16
 xcn1r topn bn1r cap_cmim w=1.77u l=1.77u m=16
@@ -37,7 +37,7 @@ xcn1g topn bn1g cap_cmim w=1.77u l=1.77u m=16
 * the latch's own falling output sets s one gate after the decision, and dp sets sb
 * one gate after that, so both halves move before the next comparator has integrated;
 * the final inverters run on vrefp but their gates swing to vdd, which turns the nmos
-* hard on and the pmos off; 4 um and 8 um give about 20 ps into 80 fF
+* hard on and the pmos off; 6 um and 12 um give about 15 ps into 80 fF
 
 * bit 2, 8 cu a half
 xsp2n1 sp2 dpb2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u

@@ -7,7 +7,7 @@ comparator decision delay
 .param supply=1.2
 .param input=0.5
 .param lsb=18.75m
-.param common=0.6
+.param common=0.7
 .options method=gear reltol=1e-4
 
 vdd vdd 0 {supply}
@@ -29,7 +29,7 @@ xcapp inp vss cap_cmim w=17.84u l=17.84u
 xcapn inn vss cap_cmim w=17.84u l=17.84u
 
 * device under test
-xcomparator vdd vss ck inp inn dp dn xp xn comparator
+xcomparator vdd vss ck inp inn dp dn dpb dnb xp xn comparator
 
 * next stage
 * three inverter inputs a side stand for the dac driver, ready cell and capture gate, about 8 fF

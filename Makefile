@@ -1,0 +1,48 @@
+PYTHON ?= python3
+IVERILOG ?= /usr/local/bin/iverilog
+CONFIG := signoff/spenra.toml
+SIM := signoff sim $(CONFIG)
+
+include benches/tables/tables.mk
+
+cosim: build/cosim/sequencer_cosim.vvp
+
+# the wrapper goes first so that its timescale covers the sequencer; ngspice's vvp
+# library is Icarus 13, which is the one in /usr/local
+build/cosim/sequencer_cosim.vvp: benches/sequencer_cosim.sv rtl/sequencer.sv
+	mkdir -p build/cosim
+	$(IVERILOG) -g2012 -o $@ benches/sequencer_cosim.sv rtl/sequencer.sv
+
+wake: cosim
+	$(SIM) wake --corner typical
+
+offset: cosim
+	$(SIM) offset
+
+codewidth:
+	$(SIM) codewidth
+
+conversion:
+	$(SIM) conversion --corner typical
+
+sine:
+	$(SIM) sine --corner typical
+
+powerdown:
+	$(SIM) powerdown --corner fast_hot
+
+logic:
+	$(PYTHON) benches/logic/run.py
+	$(PYTHON) benches/flow/run.py
+
+model layout:
+	@echo "make $@: not built yet, see signoff/pending" >&2
+	@exit 1
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: cosim test
+	signoff run $(CONFIG); status=$$?; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+.PHONY: cosim wake offset codewidth conversion sine powerdown logic model layout test check

@@ -1,0 +1,62 @@
+Design failures
+===============
+
+Each failure met while bringing the first-cut converter up at the typical corner is
+recorded here with its cause and the fix that went into the circuit. The runs named
+are scratch runs of the conversion and sine decks at typical.
+
+The reset latch released too late
+---------------------------------
+
+The plan's reset latch, set by the delayed rising clock and cleared by the delayed
+falling clock, released rst 0.45 ns after the falling edge through its delay stages
+and buffers. The first ready gate waited for it, and with a set pulse made of two
+signals that never overlapped the latch did not set at all, so the chain was never
+reset. rst is now a pulse, high for the first 0.33 ns of track (a kit delay cell and a
+NAND gate), which resets every comparator and with them every DAC bottom plate, and is
+already low when the conversion starts.
+
+The reset pulse was too short for the ready gates
+-------------------------------------------------
+
+With a 0.1 ns delay cell, rst ended before the comparators had reset, and the ready
+gates, whose 0.6 um pulldown lost against the PMOS stack, fired the next comparator
+again during track. Comparators 5 and 6 stayed decided into the next sample. The pulse
+now comes from a 0.33 ns delay cell, and the rst pulldown in the ready gate is 2.4 um.
+
+The ready delay was 180 ps
+--------------------------
+
+The pass-gate XNOR needed an inverter for the complement of each output and fought
+itself while that inverter switched, so the ready delay was 180 ps against the plan's
+60 to 120 ps. The XNOR is now one and-or-invert stage that takes the latch's own
+complements, and the ready delay fell to about 70 ps.
+
+The DAC settled after the next comparator had decided
+-----------------------------------------------------
+
+The DAC's first gates and its drivers all ran from the 0.9 V reference, so the final
+NMOS had only 0.9 V of gate drive and the 16 Cu halves took 0.35 ns to move. Comparator
+2 decided on the unsettled top plates, and an input of 8.1 LSB converted to 48. The
+gates ahead of the final inverters now run from vdd, the decision-1 side is taken from
+the latch's falling output, and the final NMOS is driven to vdd.
+
+The top-plate common mode sagged below the pair's threshold
+-----------------------------------------------------------
+
+At a common mode of 0.6 V the sampler's pedestal (40 mV) and the kicks of the
+comparators already fired pulled the top plates to 0.52 V late in the conversion, and
+the later comparators slowed until the sixth decided after 3.4 ns. vcm is now 0.7 V, as
+the plan allows where the tables show too little overdrive at slow_cold (the NMOS
+threshold at L = 0.13 um is 0.53 V there).
+
+Comparator 1 fired while the sampler was still on
+-------------------------------------------------
+
+The sampler's gate takes about 0.3 ns to fall after trk, and comparator 1 fired 0.2 ns
+after the falling clock edge, so it integrated a top plate that still followed the
+input, and the DAC's first step was partly absorbed by the 50 ohm source. Near
+mid-scale, where a 95 MHz full-scale sine moves 18 LSB a nanosecond, codes came out 3
+LSB wrong and the sine fit error was 3.2 LSB. Comparator 1 now fires from the NOR of
+the clock and the delayed clock, about 0.45 ns after the falling edge, and still resets
+with the rising edge.
