@@ -15,8 +15,8 @@ data = read_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], "offset.txt"),
 time = data["time"]
 pairs = conversions(time, data["v(clk)"], vdd)
 
-# ramp conversions, sampled after 257.5 ns
-ramp = [pair for pair in pairs if pair[0] > 258e-9]
+# ramp conversions, sampled after 347.5 ns
+ramp = [pair for pair in pairs if pair[0] > 348e-9]
 if len(ramp) != 21:
     raise SystemExit(f"{len(ramp)} ramp conversions in the record, 21 expected")
 cal_fall = edges(time, data["v(cal)"], vdd / 2, "fall")

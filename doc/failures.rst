@@ -58,5 +58,28 @@ after the falling clock edge, so it integrated a top plate that still followed t
 input, and the DAC's first step was partly absorbed by the 50 ohm source. Near
 mid-scale, where a 95 MHz full-scale sine moves 18 LSB a nanosecond, codes came out 3
 LSB wrong and the sine fit error was 3.2 LSB. Comparator 1 now fires from the NOR of
-the clock and the delayed clock, about 0.45 ns after the falling edge, and still resets
-with the rising edge.
+the clock and trk delayed by a buffer, 0.54 ns after the falling edge, and still resets
+with the rising edge. The conversion window lost about 0.3 ns to this.
+
+The trim DAC moved the threshold the wrong way
+----------------------------------------------
+
+The first trim DAC steered each binary sink to xp or xn, so the capacitance that each
+integration node carried changed with the code, and at code 32 the comparator's
+threshold sat 1.5 LSB low. The sinks themselves did almost nothing: nbias was 0.39 V,
+in weak inversion, and the sinks' sources charged up during reset and were still
+above ground when the pair had integrated. Codes 0 and 63 moved the threshold by less
+than 1 LSB, and in the wrong direction. Every bit now has a sink on each side, so the
+load is the same at every code, and the code switches sit at the sinks' sources. The
+unit is 0.2/0.5 um at 4 uA with about 0.2 V of overdrive, the clock switches grow with
+the bit, and each trim DAC carries 150 fF of local decoupling on nbias. Codes 0 and 63
+now put the threshold near +1.5 and -1.5 LSB.
+
+Comparator 2 decided on the unsettled MSB step
+----------------------------------------------
+
+With the trims fixed, the sine's worst errors were two codes near transitions 16 and
+48, where comparator 2 read a residue of 1.6 LSB with the wrong sign because the 16 Cu
+step of bit 1 had not settled when it integrated. Two kit inverters, about 40 ps, now
+sit between the ready of slice 1 and the clock of comparator 2, and the final drivers
+of bit 1 are 6 um and 12 um. The sine fit error fell from 1.87 to 0.66 LSB.
