@@ -105,7 +105,9 @@ let span = unitvec(4) * (16 * 18.75m)
 
 * narrowing search
 * each run decides nine levels across every window, and the next window spans the two
-* levels around the first 1 decision, widened by a quarter step a side
+* levels around the first 1 decision, widened by a quarter step and by 0.5 % of the
+* threshold a side; the bias is still settling to that 0.5 % when the first levels are
+* decided at slow_hot, which moves a large threshold by more than a step between runs
 let run = 0
 while run < 5
   let i = 0
@@ -138,8 +140,9 @@ while run < 5
     end
     if first > 0
       let step = span[i] / 8
-      let base[i] = base[i] + (first - 1.25) * step
-      let span[i] = 1.5 * step
+      let slack = 0.005 * abs(base[i] + (first - 0.5) * step)
+      let base[i] = base[i] + (first - 1.25) * step - slack
+      let span[i] = 1.5 * step + 2 * slack
     end
     let i = i + 1
   end

@@ -27,7 +27,10 @@ two clock periods, the first at 94 ns once the bias has settled at every
 corner. Each level is set 3 ns after the decision before it, so that a slow
 decision near the threshold ends undisturbed, and the outputs are read 2.9 ns
 after the falling clock edge. The next window spans the two levels around the first decision of 1,
-widened by a quarter step a side. The first window is -8 to +8 LSB, and five
+widened a side by a quarter step and by 0.5 % of the threshold. The second
+term covers the bias, which at slow_hot is still settling to that 0.5 % when
+the first levels are decided, and so moves the large thresholds of codes 0
+and 63 by more than a step between runs. The first window is -8 to +8 LSB, and five
 runs bring the level step down to 0.0025 LSB (46 uV). Finer steps are not
 used, because single decisions scatter by 20 to 50 uV at slow_hot. Each level
 follows a decision forced to 0 by an input 1 LSB lower, because the comparator
@@ -36,7 +39,7 @@ otherwise makes the decisions alternate. The deck writes every level and both
 outputs to ``trim_search.txt``. The script checks that each run of each code
 brackets its threshold with a decision at every level, and takes the
 threshold from the last run as the 50 % point of its decisions. The step is
-then known to about 0.003 LSB.
+then known to about 0.003 LSB, and the range to about 0.01 LSB.
 
 ========================= ===================================================
 Figure                    Definition
@@ -122,24 +125,24 @@ mV of differential input.
 ========== ======== ======== ======== ======== ========== =========== ============== =======
 Corner     Code 0   Code 31  Code 32  Code 63  step_lsb   range_lsb   range_sigmas   CPU s
 ========== ======== ======== ======== ======== ========== =========== ============== =======
-typical    -29.70   +18.04   -24.00   +23.47   -2.243     2.836       4.92           251
-slow_hot   -7.44    +19.36   -23.90   +2.27    -2.307     0.518       0.90           225
-slow_cold  -14.23   +10.28   -14.23   +10.03   -1.307     1.294       2.24           248
-fast_cold  -41.82   +21.21   -27.71   +35.32   -2.609     4.114       7.13           258
-fast_hot   -46.76   +29.81   -37.00   +39.48   -3.563     4.599       7.97           238
+typical    +48.33   +1.00    -0.06    -47.46   0.0563     5.109       8.86           229
+slow_hot   +40.78   +1.47    -0.40    -39.63   0.0997     4.288       7.43           225
+slow_cold  +22.69   +0.80    -0.60    -22.57   0.0747     2.414       4.18           230
+fast_cold  +46.39   +0.15    +0.26    -45.96   -0.0058    4.925       8.54           251
+fast_hot   +38.21   -0.10    +0.40    -37.91   -0.0266    4.060       7.04           204
 ========== ======== ======== ======== ======== ========== =========== ============== =======
 
-The step fails the plan's bound at every corner, and the range falls short of
-five sigmas at typical and at both slow corners. Setting trim bits 0 to 4
-raises the threshold by about 1.5 mV a unit at typical, so code 63 reads as a
-negative input. Bit 5 moves the threshold by 5.7 mV at typical where its 32
-units should give about 49 mV, by nothing at slow_cold, and the other way
-at slow_hot, so the threshold is not monotonic in the code at any corner.
+Code 63 reads as a positive input at every corner. The step meets the plan's
+bound at typical, slow_hot and slow_cold. At both fast corners it is negative,
+so bit 5 is worth less than bits 0 to 4 together and the threshold is not
+monotonic in the code across codes 31 and 32. The range falls short of five
+sigmas at slow_cold.
 
-The codewidth bench was run at typical only. Its first run converted the
-window ends below, and the bench stopped because transition 16 lies above its
-window (-14.5 LSB still gives code 15) and transitions 47 and 48 lie below
-theirs (13.5 LSB already gives code 48). It printed no width.
+The codewidth bench was run at typical only, on the trim DAC and bias that
+came before the ones above. Its first run converted the window ends below,
+and the bench stopped because transition 16 lies above its window (-14.5 LSB
+still gives code 15) and transitions 47 and 48 lie below theirs (13.5 LSB
+already gives code 48). It printed no width.
 
 =============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
 Input (LSB)     -18.5  -17.5  -15.5  -14.5  -2.5   -1.5   +0.5   +1.5   +13.5  +14.5  +16.5  +17.5
