@@ -42,7 +42,7 @@ model layout:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: cosim test
+check: cosim test tables
 	signoff run $(CONFIG); status=$$?; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 .PHONY: cosim wake offset codewidth conversion sine powerdown logic model layout test check

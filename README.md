@@ -28,7 +28,33 @@ signoff/pending with its reason.
 
 ## Results
 
-RESULTS_TABLE
+Figures come from the schematic netlists (the slice is not drawn yet). The whole run
+is `signoff run signoff/spenra.toml` on commit d63f430, stopped once the conversion,
+wake and offset benches had run at every corner; the other figures come from
+`signoff sim signoff/spenra.toml BENCH --corner CORNER` on the same circuits.
+
+| Row | Limit | Figure | Corner | Run | Status |
+|---|---|---|---|---|---|
+| conversion_spare | at least 0.4 ns | 0.32 ns typical, 1.15 and 1.39 ns fast; no conversion finishes at the slow corners | all | whole run | open |
+| wake_time | at most 600 ns | 237 to 272 ns | all | whole run | met |
+| wake_stretch | at most 300 ns | 272 ns at the fast corners | all | whole run | met |
+| function_corners | at most 1 LSB | 0 to 1 LSB at typical and fast, 4 and 6 LSB at slow_hot and slow_cold | all | whole run | open |
+| function_typical | at most 1.0 LSB | 0.66 LSB | typical | sine bench | met |
+| power | at most 2.0 mW | 0.76 mW | typical | sine bench | met |
+| powerdown_current | at most 3 uA | 3.49 uA | fast_hot | powerdown bench | open |
+| residual_offset | at most 0.15 LSB | not measured, no threshold read at slow_hot | slow_hot, fast_cold | whole run | open |
+| code_width_mid, low, high | 0.5 to 1.5 LSB | not measured at every corner | all | not run whole | open |
+| model_agreement | at most 0.15 LSB | model not built | all | none | open |
+| dnl, missing_codes, sndr | 0.5 LSB, 0, 33 dB | model not built | all | none | open |
+| logic_bench, logic_reset | 0 | 0 and 0 | one | logic bench | met |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 0.417 and 0.065 ns | slow, fast | flow bench | met |
+| flow_violations | 0 | 0 | one | flow bench | met |
+
+The project's own rows hold the plan's block budgets. The sampler meets its 100 ps
+time constant and 48 dB SFDR at typical and the fast corners but not its time constant
+at the slow corners, and its devices reach 1.44 V at fast_cold against 1.32 V. The
+trim step meets 0.055 to 0.12 LSB at typical and the slow corners and is not monotonic
+at the fast ones. signoff/pending lists every open row with its figure and reason.
 
 ## Sign-off
 
@@ -52,10 +78,26 @@ and matplotlib from PyPI and calls `make check`.
 
 ## Benches
 
-BENCH_TABLE
+CPU time of one run, from the runs named above.
+
+| Bench | Deck or script | Corners | CPU a run |
+|---|---|---|---|
+| conversion | benches/conversion.sp, 14 conversions and a dummy | all | 2.2 min at typical |
+| sine | benches/sine.sp, 40 conversions of a -0.5 dBFS 95 MHz sine | typical | 5.8 min |
+| wake | benches/wake.sp with the sequencer in Icarus, 400 ns | all | 20 to 27 min |
+| offset | benches/offset.sp with the sequencer, search then a 21-step ramp, 454 ns | slow_hot, fast_cold, 6 samples | 20 to 25 min |
+| powerdown | benches/powerdown.sp, clock running then held | fast_hot | 1.0 min |
+| codewidth | benches/codewidth.py, bisection of six transitions | all | about 20 min when every window brackets |
+| sampler | benches/sampler.sp, one side with its top-plate load | all | 1.2 to 1.4 min |
+| trim | benches/trim.sp, one comparator with its trim DAC at four codes | all | 3.4 to 4.2 min |
+| logic | benches/logic/run.py, Icarus | one | 0.5 s |
+| flow | benches/flow/run.py, ORFS on sg13g2_stdcell | one | 2.4 min on 2 cores |
+
+The wake and offset runs were timed with eight runs sharing the machine.
 
 ## Documents
 
 - doc/design_review.rst, the review of the plan and how each finding is covered.
 - doc/failures.rst, the design failures met while bringing the circuit up.
 - doc/sequencer.rst, the sequencer's ports, wake sequence and flow.
+- doc/trim_and_codewidth.rst, the trim and codewidth benches and the trim figures.
