@@ -27,7 +27,7 @@ xck1d trkd trk vdd vss sg13g2_buf_2
 xck1a ck1g ck trkd vdd vss sg13g2_nor2_2
 xck1b ck1n ck1g vdd vss sg13g2_inv_2
 xck1 ck1 ck1n vdd vss sg13g2_inv_4
-* rises a buffer after trk has fallen, about 0.45 ns after the falling edge, because the
+* rises a buffer after trk has fallen, about 0.55 ns after the falling edge, because the
 * sampler's gate takes that long to fall and a comparator fired earlier decides on a top
 * plate that still follows the input; it falls with the clock
 

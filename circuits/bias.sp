@@ -21,5 +21,6 @@ xoff nbias pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u
 * decoupling
 xc nbias vss cap_cmim w=18u l=18u
 * about 0.5 pF against the kick through the trim sinks' overlaps when the six comparators'
-* integration nodes fall; with 10 uA it settles inside 40 ns
+* integration nodes fall; settling within the sequencer's 40 ns bias wait is not shown
+* yet at slow_hot
 .ends

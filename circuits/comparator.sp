@@ -3,14 +3,14 @@
 * tail switch
 xm0 tail ck vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
 * minimum length so that its on-resistance, not the pair, sets how fast the common mode
-* integrates; 6 um settles the decision inside the 250 ps budget at 0.5 LSB
+* integrates; 6 um decides 0.5 LSB in about 200 ps at typical
 
 * input pair
 xm1 xp inp tail vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
 xm2 xn inn tail vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
 * w l of 1.04 um2 gives 5.4 mV offset sigma for the pair (3.9 mV um per device), inside
-* the 5.5 mV budget; minimum length and the area in width, because at a 0.6 V common
-* mode the pair has little overdrive and its current sets the integration time
+* the 5.5 mV budget; minimum length and the area in width, because at the 0.7 V common
+* mode the pair has little overdrive at slow_cold and its current sets the integration time
 
 * cross-coupled latch
 xm3 dpb dnb xp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
@@ -26,7 +26,7 @@ xm8 dnb ck vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd
 xm9 xp ck vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
 xm10 xn ck vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
 * the integration nodes are reset too, so that no decision leaves history on them;
-* 0.8 um resets 30 fF in well under the 1.4 ns that rst is asserted
+* 0.8 um resets 30 fF well inside the track phase, while ck is low
 
 * output buffers
 xm11 dp dpb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
