@@ -29,9 +29,9 @@ signoff/pending with its reason.
 ## Results
 
 Figures come from the schematic netlists (the slice is not drawn yet). The whole run
-is `signoff run signoff/spenra.toml` on commit d63f430, stopped once the conversion,
-wake and offset benches had run at every corner; the other figures come from
-`signoff sim signoff/spenra.toml BENCH --corner CORNER` on the same circuits.
+is `.ci/run` in a fresh clone of commit 2c718eb, whose `signoff run
+signoff/spenra.toml` ran every bench at every corner; the circuits have not changed
+since.
 
 | Row | Limit | Figure | Corner | Run | Status |
 |---|---|---|---|---|---|
@@ -39,22 +39,26 @@ wake and offset benches had run at every corner; the other figures come from
 | wake_time | at most 600 ns | 237 to 272 ns | all | whole run | met |
 | wake_stretch | at most 300 ns | 272 ns at the fast corners | all | whole run | met |
 | function_corners | at most 1 LSB | 0 to 1 LSB at typical and fast, 4 and 6 LSB at slow_hot and slow_cold | all | whole run | open |
-| function_typical | at most 1.0 LSB | 0.66 LSB | typical | sine bench | met |
-| power | at most 2.0 mW | 0.76 mW | typical | sine bench | met |
-| powerdown_current | at most 3 uA | 3.49 uA | fast_hot | powerdown bench | open |
-| residual_offset | at most 0.15 LSB | not measured, no threshold read at slow_hot | slow_hot, fast_cold | whole run | open |
-| code_width_mid, low, high | 0.5 to 1.5 LSB | not measured at every corner | all | not run whole | open |
+| function_typical | at most 1.0 LSB | 0.66 LSB | typical | whole run | met |
+| power | at most 2.0 mW | 0.76 mW | typical | whole run | met |
+| powerdown_current | at most 3 uA | 3.49 uA | fast_hot | whole run | open |
+| residual_offset | at most 0.15 LSB | 0.16 LSB in the one fast_cold sample whose six thresholds fell inside the ramp; no slow_hot sample read | slow_hot, fast_cold | whole run | open |
+| code_width_mid | 0.5 to 1.5 LSB | 1.02 LSB typical, 0.98 to 1.00 fast, not measured slow | all | whole run | open |
+| code_width_low | 0.5 to 1.5 LSB | 1.84 LSB typical, 2.02 and 2.42 fast | all | whole run | open |
+| code_width_high | 0.5 to 1.5 LSB | 0.41 LSB typical, 0.27 and 0.00 fast | all | whole run | open |
 | model_agreement | at most 0.15 LSB | model not built | all | none | open |
 | dnl, missing_codes, sndr | 0.5 LSB, 0, 33 dB | model not built | all | none | open |
-| logic_bench, logic_reset | 0 | 0 and 0 | one | logic bench | met |
-| flow_setup_slack, flow_hold_slack | at least 0 ns | 0.417 and 0.065 ns | slow, fast | flow bench | met |
-| flow_violations | 0 | 0 | one | flow bench | met |
+| logic_bench, logic_reset | 0 | 0 and 0 | one | whole run | met |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 0.417 and 0.065 ns | slow, fast | whole run | met |
+| flow_violations | 0 | 0 | one | whole run | met |
 
 The project's own rows hold the plan's block budgets. The sampler meets its 100 ps
 time constant and 48 dB SFDR at typical and the fast corners but not its time constant
 at the slow corners, and its devices reach 1.44 V at fast_cold against 1.32 V. The
-trim step meets 0.055 to 0.12 LSB at typical and the slow corners and is not monotonic
-at the fast ones. signoff/pending lists every open row with its figure and reason.
+trim step meets 0.055 to 0.12 LSB at typical and the slow corners (0.079 LSB at
+typical) and is flat or lost at the fast ones. The code widths were measured with
+every trim at code 32, and the codewidth bench prints a gain of 0.99 at typical.
+signoff/pending lists every open row with its figure and reason.
 
 ## Sign-off
 
@@ -87,13 +91,15 @@ CPU time of one run, from the runs named above.
 | wake | benches/wake.sp with the sequencer in Icarus, 400 ns | all | 20 to 27 min |
 | offset | benches/offset.sp with the sequencer, search then a 21-step ramp, 454 ns | slow_hot, fast_cold, 6 samples | 20 to 25 min |
 | powerdown | benches/powerdown.sp, clock running then held | fast_hot | 1.0 min |
-| codewidth | benches/codewidth.py, bisection of six transitions | all | about 20 min when every window brackets |
+| codewidth | benches/codewidth.py, bisection of six transitions in 8 ngspice runs | all | 5.9 min at typical |
 | sampler | benches/sampler.sp, one side with its top-plate load | all | 1.2 to 1.4 min |
 | trim | benches/trim.sp, one comparator with its trim DAC at four codes | all | 3.4 to 4.2 min |
 | logic | benches/logic/run.py, Icarus | one | 0.5 s |
 | flow | benches/flow/run.py, ORFS on sg13g2_stdcell | one | 2.4 min on 2 cores |
 
-The wake and offset runs were timed with eight runs sharing the machine.
+The wake and offset runs were timed with eight runs sharing the machine. The whole
+`.ci/run` took 54 minutes of wall time and 373 CPU minutes on eight cores, far above
+the 30 minutes that CI aims at, because of the 12 offset runs and 5 wake runs.
 
 ## Documents
 
