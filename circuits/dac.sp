@@ -40,6 +40,8 @@ xcn1g topn bn1g cap_cmim w=1.77u l=1.77u m=16
 * hard on and the pmos off; 6 um and 12 um give about 15 ps into 80 fF
 
 * bit 2, 8 cu a half
+* from here on every driver and predriver halves with the capacitance it moves, down to
+* the minimum at bits 4 and 5
 xsp2n1 sp2 dpb2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
 xsp2n2 sp2 hold vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
 xsp2p1 sp2m dpb2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3u pd=3u
