@@ -10,8 +10,8 @@ xe3p en enb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3u pd=
 
 * bootstrap capacitor
 xcb top bottom cap_cmim w=10.9u l=10.9u
-* 180 fF against about 90 fF of switch gates and junctions on boost, for a lift of
-* about 0.65 vdd above vcm; the full vdd would put 1.6 V across a shorting switch
+* 180 fF against about 60 fF of switch gates and junctions on boost, for a lift of
+* about 0.75 vdd above vcm; the full vdd would put 1.6 V across a shorting switch
 * whose top plate the last conversion left at 0.3 V
 
 * precharge

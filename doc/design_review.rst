@@ -147,7 +147,7 @@ Second review
        gate to drain on a shorting switch or on the sampler switch.
      - serious
      - Track starts only when the reset pulse has returned the DAC to rest, and the
-       calibration driver lifts boost to about 0.65 vdd above vcm. The sampler's own
+       calibration driver lifts boost to about 0.75 vdd above vcm. The sampler's own
        devices still reach 1.40 V at fast_cold.
      - sampler bench at fast_cold; stress in the sine and wake benches is not measured
        yet, listed as boost_stress in signoff/pending

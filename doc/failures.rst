@@ -83,3 +83,15 @@ With the trims fixed, the sine's worst errors were two codes near transitions 16
 step of bit 1 had not settled when it integrated. Two kit inverters, about 40 ps, now
 sit between the ready of slice 1 and the clock of comparator 2, and the final drivers
 of bit 1 are 6 um and 12 um. The sine fit error fell from 1.87 to 0.66 LSB.
+
+Wider shorting switches moved the trims
+---------------------------------------
+
+The plan sizes the six slices' shorting switches to a sixth of the sampler switch, so
+that calibration leaves the sampler's pedestal. With the 24 um sampler switch that is 4
+um each. A wake at typical with 4 um switches found trims of 7 and 15 instead of about
+30, and the first codes after the wake came out 2 to 5 LSB low, because the calibration
+driver lifts its gates by only about 0.75 vdd and the wider switches left a different
+pedestal from the sampler's. The switches stay at 2.5 um, with which the first codes
+after a wake are within 1 LSB at typical and at the fast corners. Matching the two
+pedestals properly needs the calibration driver and the sampler to turn off alike.
