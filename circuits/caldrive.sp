@@ -7,6 +7,7 @@ xe1p enb trk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u 
 xe2p enb cal vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
 xe3n en enb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
 xe3p en enb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3u pd=3u
+* small, as en and enb drive only the switch gates below; boost timing follows trk
 
 * bootstrap capacitor
 xcb top bottom cap_cmim w=10.9u l=10.9u

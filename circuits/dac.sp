@@ -4,6 +4,7 @@
 * hold complement
 xhbn holdb hold vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
 xhbp holdb hold vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3u pd=3u
+* hold is static through a conversion, so its inverter is small
 
 * bit 1, 16 cu a half
 xsp1n1 sp1 dpb1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3u pd=3u

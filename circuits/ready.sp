@@ -9,6 +9,7 @@ xt1p t3 dp vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd
 xt2p t3 dnb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
 xt3p same dn t3 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
 xt4p same dpb t3 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
+* 0.8 um gives about 30 ps into the ready gate's 5 fF of input;
 * same = not (dp dnb + dn dpb), high for 00 and 11, so a metastable pair that sags
 * together never reads as a decision; the latch's own complements dpb and dnb save the
 * inverter that a pass-gate xnor needs, which cost 90 ps of ready delay
@@ -29,6 +30,7 @@ xf1n nf cal f1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd
 xf2n f1 d4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
 xf1p nf cal vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xf2p nf d4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+* near minimum, because it only acts in calibration, where 0.4 ns of delay is wanted
 
 * ready gate, rdy = not (rst or (same and nf))
 xg1n rdy same g1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3u pd=3u

@@ -95,3 +95,13 @@ driver lifts its gates by only about 0.75 vdd and the wider switches left a diff
 pedestal from the sampler's. The switches stay at 2.5 um, with which the first codes
 after a wake are within 1 LSB at typical and at the fast corners. Matching the two
 pedestals properly needs the calibration driver and the sampler to turn off alike.
+
+The offset bench started its ramp during the search
+---------------------------------------------------
+
+The offset bench first started its input ramp 48 cycles after the release of pd,
+the noiseless length of a wake. A run at typical found a search of 42 cycles after
+the bias wait, not 36, because some steps needed more than five codes, and the bench
+failed its own check that calibration had ended before the ramp. The ramp now starts
+after the longest wake of 66 cycles, and the wake bench runs to 400 ns for the same
+reason.

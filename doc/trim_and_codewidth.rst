@@ -117,36 +117,39 @@ bench after the first run, which takes 4.4 CPU minutes.
 Results
 -------
 
-The figures below come from the schematic netlists, one
-``signoff sim signoff/spenra.toml trim --corner CORNER`` run at each corner,
-with the benches of this page added to the configuration. Thresholds are in
-mV of differential input.
+The figures below come from the schematic netlists in the whole ``signoff run``
+of ``.ci/run`` on a fresh clone of commit 2c718eb, with the configuration's
+``reltol=1e-3``. Thresholds are in mV of differential input.
 
-========== ======== ======== ======== ======== ========== =========== ============== =======
-Corner     Code 0   Code 31  Code 32  Code 63  step_lsb   range_lsb   range_sigmas   CPU s
-========== ======== ======== ======== ======== ========== =========== ============== =======
-typical    +48.33   +1.00    -0.06    -47.46   0.0563     5.109       8.86           229
-slow_hot   +40.78   +1.47    -0.40    -39.63   0.0997     4.288       7.43           225
-slow_cold  +22.69   +0.80    -0.60    -22.57   0.0747     2.414       4.18           230
-fast_cold  +46.39   +0.15    +0.26    -45.96   -0.0058    4.925       8.54           251
-fast_hot   +38.21   -0.10    +0.40    -37.91   -0.0266    4.060       7.04           204
-========== ======== ======== ======== ======== ========== =========== ============== =======
+========== ======== ======== ======== ======== ========== =========== ==============
+Corner     Code 0   Code 31  Code 32  Code 63  step_lsb   range_lsb   range_sigmas
+========== ======== ======== ======== ======== ========== =========== ==============
+typical    +48.65   +1.17    -0.30    -47.90   0.0788     5.149       8.93
+slow_hot   +43.07   +1.47    -0.60    -42.23   0.1105     4.549       7.89
+slow_cold  +21.86   +0.80    -0.65    -21.78   0.0772     2.328       4.04
+fast_cold  +45.76   +0.20    +0.20    -45.44   0.0000     4.864       8.43
+fast_hot   none     none     none     none     none       none        none
+========== ======== ======== ======== ======== ========== =========== ==============
 
-Code 63 reads as a positive input at every corner. The step meets the plan's
-bound at typical, slow_hot and slow_cold. At both fast corners it is negative,
-so bit 5 is worth less than bits 0 to 4 together and the threshold is not
-monotonic in the code across codes 31 and 32. The range falls short of five
-sigmas at slow_cold.
+Code 63 reads as a positive input at every corner where the bench ended. The
+step meets the plan's bound at typical, slow_hot and slow_cold. At fast_cold
+codes 31 and 32 give the same threshold, so bit 5 is worth no more than bits 0
+to 4 together. At fast_hot the search lost the threshold of code 0 in its fifth
+run and the bench printed no figure. The range falls short of five sigmas at
+slow_cold.
 
-The codewidth bench was run at typical only, on the trim DAC and bias that
-came before the ones above. Its first run converted the window ends below,
-and the bench stopped because transition 16 lies above its window (-14.5 LSB
-still gives code 15) and transitions 47 and 48 lie below theirs (13.5 LSB
-already gives code 48). It printed no width.
+The codewidth bench in the same run gave these figures, with every trim at
+code 32. At slow_hot and slow_cold the conversions do not finish in the
+window, and the bench stopped with no figure.
 
-=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
-Input (LSB)     -18.5  -17.5  -15.5  -14.5  -2.5   -1.5   +0.5   +1.5   +13.5  +14.5  +16.5  +17.5
-Code            14     15     15     15     30     31     33     34     48     48     48     49
-=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+========== ================ ================ ================= =======
+Corner     width_low_lsb    width_mid_lsb    width_high_lsb    gain
+========== ================ ================ ================= =======
+typical    1.8438           1.0156           0.4062            0.9873
+fast_cold  2.0156           1.0000           0.2656            0.9531
+fast_hot   2.4219           0.9844           0.0000            0.9297
+========== ================ ================ ================= =======
 
-The codewidth bench has not been run at the other four corners.
+Transition 16 sits high and transition 48 low, both by about 0.6 to 1.4 LSB,
+which points at the residue that comparator 2 sees after the largest DAC step.
+At typical the bench took 8 ngspice runs and 5.9 CPU minutes.
