@@ -1,5 +1,6 @@
 PYTHON ?= python3
-IVERILOG ?= /usr/local/bin/iverilog
+# the iverilog whose version matches the libvvp that ngspice's d_cosim loads
+IVERILOG ?= $(shell $(PYTHON) benches/icarus.py)
 CONFIG := signoff/spenra.toml
 SIM := signoff sim $(CONFIG)
 
@@ -7,9 +8,9 @@ include benches/tables/tables.mk
 
 cosim: build/cosim/sequencer_cosim.vvp
 
-# the wrapper goes first so that its timescale covers the sequencer; ngspice's vvp
-# library is Icarus 13, which is the one in /usr/local
+# the wrapper goes first so that its timescale covers the sequencer
 build/cosim/sequencer_cosim.vvp: benches/sequencer_cosim.sv rtl/sequencer.sv
+	@test -n "$(IVERILOG)" || { echo "no matching iverilog, see benches/icarus.py" >&2; exit 1; }
 	mkdir -p build/cosim
 	$(IVERILOG) -g2012 -o $@ benches/sequencer_cosim.sv rtl/sequencer.sv
 

@@ -1,42 +1,47 @@
 sampler block bench
-.param track=1.2n period=5n amplitude=0.3 step=0
+.param track=1.2n period=5n amplitude=0.3 step=0 vcm=0.7
 
 vsupply vdd 0 {vdd}
 vreference vrefp 0 {vrefp}
 
 * one input side from 50 ohm
 * 95 MHz gives 19 cycles in 40 samples at 200 MHz, so the record is coherent
-vsine sine 0 sin(0.6 {amplitude} 95meg 0 0 10)
+vsine sine 0 sin({vcm} {amplitude} 95meg 0 0 10)
 vstep drive sine pulse({-0.3*step} {0.3*step} {period+track+0.5*(period-track)} 30p 30p {period} {2*period})
 rsource drive vin 50
 
-* clock and enable through kit inverters
+* clock through kit inverters, hold is its complement as the clock generator drives it
 vclock clock_in 0 pulse({vdd} 0 {period} 30p 30p {track} {period})
-xclock clk clock_in vdd 0 sg13g2_inv_1
-venable enable_in 0 0
-xenable en enable_in vdd 0 sg13g2_inv_1
+xclock clk clock_in vdd 0 sg13g2_inv_4
+xhold hold clk vdd 0 sg13g2_inv_8
 
-xs vdd 0 clk en vin vout sampler
+xs vdd 0 hold vin vout open sampler
+copen open 0 5f
 
-* top plate load, 480 fF of dac and 40 fF of comparator inputs and wiring
-* two dac halves step the top plate by 0.3 V up and down while the switch is open
+* top plate load, the dac's 62 Cu, six comparator inputs and 25 fF of wire
+* two dac halves of 31 Cu step the top plate up and down while the switch is open
 vup up_in 0 pulse({vrefp} 0 {period+track+0.5n} 30p 30p {period-track-1n} {2*period})
 xup_driver up_bottom up_in vrefp 0 sg13g2_inv_8
 vdown down_in 0 pulse(0 {vrefp} {2*period+track+0.5n} 30p 30p {period-track-1n} {2*period})
 xdown_driver down_bottom down_in vrefp 0 sg13g2_inv_8
-xup vout up_bottom cap_cmim w=10.7u l=10.7u
-xdown vout down_bottom cap_cmim w=10.7u l=10.7u
-xrest vout 0 cap_cmim w=9.4u l=9.4u
-xwire vout 0 cap_cmim w=5.1u l=5.1u
+xup vout up_bottom cap_cmim w=1.82u l=1.82u m=31
+xdown vout down_bottom cap_cmim w=1.82u l=1.82u m=31
+cwire vout 0 25f
+
+* comparators in reset, integration nodes at vdd and tails open, the other input at vcm
+vcommon common 0 {vcm}
+xinput vdd vout tail 0 sg13_lv_nmos w=16u l=0.16u ng=1 as=4.8p ad=4.8p ps=32.6u pd=32.6u m=6
+xother vdd common tail 0 sg13_lv_nmos w=16u l=0.16u ng=1 as=4.8p ad=4.8p ps=32.6u pd=32.6u m=6
+xtail tail 0 0 0 sg13_lv_nmos w=20u l=0.13u ng=1 as=6p ad=6p ps=40.6u pd=40.6u m=6
 
 .control
 set wr_singlescale
 set wr_vecnames
-save drive vin vout clk en vdd xs.hold xs.stack xs.track xs.kick xs.wait xs.late xs.top xs.bottom xs.gate xs.link xs.start xs.clamp
+save drive vin vout clk hold open vdd xs.late xs.track xs.top xs.bottom xs.gate xs.link xs.start xs.upper xs.copy
 
 * sine, 4 periods of start-up and 40 samples
 tran 2p 223n 0 2p
-wrdata sine.txt drive vin vout clk en vdd xs.hold xs.stack xs.track xs.kick xs.wait xs.late xs.top xs.bottom xs.gate xs.link xs.start xs.clamp
+wrdata sine.txt drive vin vout clk hold open vdd xs.late xs.track xs.top xs.bottom xs.gate xs.link xs.start xs.upper xs.copy
 
 * full-scale steps
 * the track window is widened to 3 ns so that a slow settling is still measured
@@ -46,6 +51,6 @@ alterparam track=3n
 alterparam period=8n
 reset
 tran 2p 48n 0 2p
-wrdata step.txt drive vin vout clk en vdd xs.hold xs.stack xs.track xs.kick xs.wait xs.late xs.top xs.bottom xs.gate xs.link xs.start xs.clamp
+wrdata step.txt drive vin vout clk hold open vdd xs.late xs.track xs.top xs.bottom xs.gate xs.link xs.start xs.upper xs.copy
 .endc
 .end

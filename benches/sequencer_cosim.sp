@@ -57,6 +57,6 @@ xbuffer_valid valid avalid vdd vss sg13g2_buf_1
 * Outputs follow the clock by 1 ns, about the routed block's slow-corner
 * clock-to-output time. ngspice lowers the case of the path, so the project
 * must sit in a lower-case folder.
-.model core d_cosim simulation="ivlng" delay=1n sim_args=["$ROOT/build/cosim/sequencer_cosim.vvp"]
+.model core d_cosim simulation="ivlng" delay=5p sim_args=["$ROOT/build/cosim/sequencer_cosim.vvp"]
 
 .ends sequencer_cosim

@@ -1,150 +1,175 @@
 trim dac step and range, one comparator with its trim dac at codes 0, 31, 32 and 63
 .include fixture.sp
-.param vcm=0.7
+.param vcm=0.7 lsb=18.75m
+.param level0=0 level31=0 level32=0 level63=0
 
-* supplies and bench sources
-vdd vdd 0 pwl(0 0 2n {vdd})
-vbench vbench 0 pwl(0 0 2n {vdd})
-xclk vbench clk bench_clock
-xtie vbench lo hi bench_tie
+* supplies
+vdd vdd 0 {vdd}
+xtie vdd lo hi bench_tie
 
-* input levels
-* stair sets nine equal levels from 0 to 1, each set 3 ns after a decision, so that a
-* slow decision near the threshold ends first, and decided 7 ns later, the first at 94 ns
-* once the bias has settled at every corner. force takes the input 1 LSB lower for the
-* decision in between, so that every level follows a 0 decision, because the comparator
-* with its trim dac keeps a trace of its last decision of tens of microvolts.
-vstair stair 0 pwl(0n 0 97n 0 97.05n 0.125 107n 0.125 107.05n 0.25 117n 0.25 117.05n 0.375
-+ 127n 0.375 127.05n 0.5 137n 0.5 137.05n 0.625 147n 0.625 147.05n 0.75 157n 0.75
-+ 157.05n 0.875 167n 0.875 167.05n 1)
-vforce force 0 pulse(1 0 90.5n 50p 50p 6.45n 10n)
-vbase1 base1 0 0
-vbase2 base2 0 0
-vbase3 base3 0 0
-vbase4 base4 0 0
-vspan1 span1 0 0
-vspan2 span2 0 0
-vspan3 span3 0 0
-vspan4 span4 0 0
+* clock
+* a first decision at -4 lsb from 0.2 ns, 1.5 ns of reset from 1.0 ns, and the measured
+* decision from 2.5 ns, so that every level is decided after the same history
+vclock clock_bar 0 pwl(0 {vdd} 0.2n {vdd} 0.23n 0 1.0n 0 1.03n {vdd} 2.5n {vdd} 2.53n 0)
+
+* sampling
+* a bench switch whose gate is lifted to vcm + vdd samples each level from 1.1 ns and
+* falls slowly until 0.1 ns before ck, so that its channel charge returns to the source;
+* the sources sit 25 mV above vcm, which the switch's turn-off takes back
+vsample sample 0 pwl(0 0 1.05n 0 1.08n {vcm + vdd} 2.15n {vcm + vdd} 2.4n 0)
 
 * code 0
-bp1 sp1 0 v = {vcm} + (v(base1) + v(span1) * v(stair) - 18.75m * v(force)) / 2
-bn1 sn1 0 v = {vcm} - (v(base1) + v(span1) * v(stair) - 18.75m * v(force)) / 2
-rp1 sp1 inp1 1k
-rn1 sn1 inn1 1k
-xlp1 inp1 0 cap_cmim w=17.84u l=17.84u
-xln1 inn1 0 cap_cmim w=17.84u l=17.84u
-xck1 ck1 clk vdd 0 sg13g2_inv_4
-xc1 vdd 0 ck1 inp1 inn1 dp1 dn1 dpb1 dnb1 xp1 xn1 comparator
-xbias1 vbench ibias1 bench_bias
-xb1 vdd 0 ibias1 lo nbias1 bias
-xt1 vdd 0 nbias1 ck1 lo lo lo lo lo lo xp1 xn1 trim_dac
-xdp1 dp1 0 cap_cmim w=2.2u l=2.2u
-xdn1 dn1 0 cap_cmim w=2.2u l=2.2u
+vsourcep0 sourcep0 0 pwl(0 {vcm + 25m - 2*lsb} 1.1n {vcm + 25m - 2*lsb} 1.15n {vcm + 25m + level0/2})
+vsourcen0 sourcen0 0 pwl(0 {vcm + 25m + 2*lsb} 1.1n {vcm + 25m + 2*lsb} 1.15n {vcm + 25m - level0/2})
+rsourcep0 sourcep0 drivep0 50
+rsourcen0 sourcen0 driven0 50
+xsamplep0 inp0 sample drivep0 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=21u pd=21u
+xsamplen0 inn0 sample driven0 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=21u pd=21u
+rholdp0 drivep0 inp0 100meg
+rholdn0 driven0 inn0 100meg
+xplatep0 inp0 0 cap_cmim w=17.84u l=17.84u
+xplaten0 inn0 0 cap_cmim w=17.84u l=17.84u
+xclock0 ck0 clock_bar vdd 0 sg13g2_inv_4
+xcomparator0 vdd 0 ck0 inp0 inn0 dp0 dn0 dpb0 dnb0 xp0 xn0 comparator
+xreference0 vdd ibias0 bench_bias
+xbias0 vdd 0 ibias0 lo nbias0 bias
+xtrim0 vdd 0 nbias0 ck0 lo lo lo lo lo lo xp0 xn0 trim_dac
+xloadp0 dp0 0 cap_cmim w=3.11u l=3.11u
+xloadn0 dn0 0 cap_cmim w=3.11u l=3.11u
+xloadpb0 dpb0 0 cap_cmim w=2.25u l=2.25u
+xloadnb0 dnb0 0 cap_cmim w=2.25u l=2.25u
 
 * code 31
-bp2 sp2 0 v = {vcm} + (v(base2) + v(span2) * v(stair) - 18.75m * v(force)) / 2
-bn2 sn2 0 v = {vcm} - (v(base2) + v(span2) * v(stair) - 18.75m * v(force)) / 2
-rp2 sp2 inp2 1k
-rn2 sn2 inn2 1k
-xlp2 inp2 0 cap_cmim w=17.84u l=17.84u
-xln2 inn2 0 cap_cmim w=17.84u l=17.84u
-xck2 ck2 clk vdd 0 sg13g2_inv_4
-xc2 vdd 0 ck2 inp2 inn2 dp2 dn2 dpb2 dnb2 xp2 xn2 comparator
-xbias2 vbench ibias2 bench_bias
-xb2 vdd 0 ibias2 lo nbias2 bias
-xt2 vdd 0 nbias2 ck2 hi hi hi hi hi lo xp2 xn2 trim_dac
-xdp2 dp2 0 cap_cmim w=2.2u l=2.2u
-xdn2 dn2 0 cap_cmim w=2.2u l=2.2u
+vsourcep31 sourcep31 0 pwl(0 {vcm + 25m - 2*lsb} 1.1n {vcm + 25m - 2*lsb} 1.15n {vcm + 25m + level31/2})
+vsourcen31 sourcen31 0 pwl(0 {vcm + 25m + 2*lsb} 1.1n {vcm + 25m + 2*lsb} 1.15n {vcm + 25m - level31/2})
+rsourcep31 sourcep31 drivep31 50
+rsourcen31 sourcen31 driven31 50
+xsamplep31 inp31 sample drivep31 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=21u pd=21u
+xsamplen31 inn31 sample driven31 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=21u pd=21u
+rholdp31 drivep31 inp31 100meg
+rholdn31 driven31 inn31 100meg
+xplatep31 inp31 0 cap_cmim w=17.84u l=17.84u
+xplaten31 inn31 0 cap_cmim w=17.84u l=17.84u
+xclock31 ck31 clock_bar vdd 0 sg13g2_inv_4
+xcomparator31 vdd 0 ck31 inp31 inn31 dp31 dn31 dpb31 dnb31 xp31 xn31 comparator
+xreference31 vdd ibias31 bench_bias
+xbias31 vdd 0 ibias31 lo nbias31 bias
+xtrim31 vdd 0 nbias31 ck31 hi hi hi hi hi lo xp31 xn31 trim_dac
+xloadp31 dp31 0 cap_cmim w=3.11u l=3.11u
+xloadn31 dn31 0 cap_cmim w=3.11u l=3.11u
+xloadpb31 dpb31 0 cap_cmim w=2.25u l=2.25u
+xloadnb31 dnb31 0 cap_cmim w=2.25u l=2.25u
 
 * code 32
-bp3 sp3 0 v = {vcm} + (v(base3) + v(span3) * v(stair) - 18.75m * v(force)) / 2
-bn3 sn3 0 v = {vcm} - (v(base3) + v(span3) * v(stair) - 18.75m * v(force)) / 2
-rp3 sp3 inp3 1k
-rn3 sn3 inn3 1k
-xlp3 inp3 0 cap_cmim w=17.84u l=17.84u
-xln3 inn3 0 cap_cmim w=17.84u l=17.84u
-xck3 ck3 clk vdd 0 sg13g2_inv_4
-xc3 vdd 0 ck3 inp3 inn3 dp3 dn3 dpb3 dnb3 xp3 xn3 comparator
-xbias3 vbench ibias3 bench_bias
-xb3 vdd 0 ibias3 lo nbias3 bias
-xt3 vdd 0 nbias3 ck3 lo lo lo lo lo hi xp3 xn3 trim_dac
-xdp3 dp3 0 cap_cmim w=2.2u l=2.2u
-xdn3 dn3 0 cap_cmim w=2.2u l=2.2u
+vsourcep32 sourcep32 0 pwl(0 {vcm + 25m - 2*lsb} 1.1n {vcm + 25m - 2*lsb} 1.15n {vcm + 25m + level32/2})
+vsourcen32 sourcen32 0 pwl(0 {vcm + 25m + 2*lsb} 1.1n {vcm + 25m + 2*lsb} 1.15n {vcm + 25m - level32/2})
+rsourcep32 sourcep32 drivep32 50
+rsourcen32 sourcen32 driven32 50
+xsamplep32 inp32 sample drivep32 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=21u pd=21u
+xsamplen32 inn32 sample driven32 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=21u pd=21u
+rholdp32 drivep32 inp32 100meg
+rholdn32 driven32 inn32 100meg
+xplatep32 inp32 0 cap_cmim w=17.84u l=17.84u
+xplaten32 inn32 0 cap_cmim w=17.84u l=17.84u
+xclock32 ck32 clock_bar vdd 0 sg13g2_inv_4
+xcomparator32 vdd 0 ck32 inp32 inn32 dp32 dn32 dpb32 dnb32 xp32 xn32 comparator
+xreference32 vdd ibias32 bench_bias
+xbias32 vdd 0 ibias32 lo nbias32 bias
+xtrim32 vdd 0 nbias32 ck32 lo lo lo lo lo hi xp32 xn32 trim_dac
+xloadp32 dp32 0 cap_cmim w=3.11u l=3.11u
+xloadn32 dn32 0 cap_cmim w=3.11u l=3.11u
+xloadpb32 dpb32 0 cap_cmim w=2.25u l=2.25u
+xloadnb32 dnb32 0 cap_cmim w=2.25u l=2.25u
 
 * code 63
-bp4 sp4 0 v = {vcm} + (v(base4) + v(span4) * v(stair) - 18.75m * v(force)) / 2
-bn4 sn4 0 v = {vcm} - (v(base4) + v(span4) * v(stair) - 18.75m * v(force)) / 2
-rp4 sp4 inp4 1k
-rn4 sn4 inn4 1k
-xlp4 inp4 0 cap_cmim w=17.84u l=17.84u
-xln4 inn4 0 cap_cmim w=17.84u l=17.84u
-xck4 ck4 clk vdd 0 sg13g2_inv_4
-xc4 vdd 0 ck4 inp4 inn4 dp4 dn4 dpb4 dnb4 xp4 xn4 comparator
-xbias4 vbench ibias4 bench_bias
-xb4 vdd 0 ibias4 lo nbias4 bias
-xt4 vdd 0 nbias4 ck4 hi hi hi hi hi hi xp4 xn4 trim_dac
-xdp4 dp4 0 cap_cmim w=2.2u l=2.2u
-xdn4 dn4 0 cap_cmim w=2.2u l=2.2u
+vsourcep63 sourcep63 0 pwl(0 {vcm + 25m - 2*lsb} 1.1n {vcm + 25m - 2*lsb} 1.15n {vcm + 25m + level63/2})
+vsourcen63 sourcen63 0 pwl(0 {vcm + 25m + 2*lsb} 1.1n {vcm + 25m + 2*lsb} 1.15n {vcm + 25m - level63/2})
+rsourcep63 sourcep63 drivep63 50
+rsourcen63 sourcen63 driven63 50
+xsamplep63 inp63 sample drivep63 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=21u pd=21u
+xsamplen63 inn63 sample driven63 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=21u pd=21u
+rholdp63 drivep63 inp63 100meg
+rholdn63 driven63 inn63 100meg
+xplatep63 inp63 0 cap_cmim w=17.84u l=17.84u
+xplaten63 inn63 0 cap_cmim w=17.84u l=17.84u
+xclock63 ck63 clock_bar vdd 0 sg13g2_inv_4
+xcomparator63 vdd 0 ck63 inp63 inn63 dp63 dn63 dpb63 dnb63 xp63 xn63 comparator
+xreference63 vdd ibias63 bench_bias
+xbias63 vdd 0 ibias63 lo nbias63 bias
+xtrim63 vdd 0 nbias63 ck63 hi hi hi hi hi hi xp63 xn63 trim_dac
+xloadp63 dp63 0 cap_cmim w=3.11u l=3.11u
+xloadn63 dn63 0 cap_cmim w=3.11u l=3.11u
+xloadpb63 dpb63 0 cap_cmim w=2.25u l=2.25u
+xloadnb63 dnb63 0 cap_cmim w=2.25u l=2.25u
 
 * loads
-* 480 fF is one top plate (96 units of 5 fF), and 1 kohm holds it through a decision
-* (0.48 ns) yet settles each 1 LSB step to 13 uV, the same for every level; 8 fF on each
-* output stands for the dac driver, ready cell and capture gate
+* 480 fF top plates, 15 fF on dp and dn and 8 fF on dpb and dnb, wire included
 
 .control
-save stair dp1 dn1 dp2 dn2 dp3 dn3 dp4 dn4
+save dp0 dn0 dp31 dn31 dp32 dn32 dp63 dn63
 echo code run level dp dn > trim_search.txt
-let codes = vector(4)
-let codes[0] = 0
-let codes[1] = 31
-let codes[2] = 32
-let codes[3] = 63
-let base = unitvec(4) * (-8 * 18.75m)
-let span = unitvec(4) * (16 * 18.75m)
 
-* narrowing search
-* each run decides nine levels across every window, and the next window spans the two
-* levels around the first 1 decision, widened by a quarter step and by 0.5 % of the
-* threshold a side; the bias is still settling to that 0.5 % when the first levels are
-* decided at slow_hot, which moves a large threshold by more than a step between runs
+* bisection
+* ten halvings of each code's window, all four codes in one transient a step; the
+* windows hold the thresholds at every corner with a margin
+let low = vector(4)
+let high = vector(4)
+let low[0] = -80m
+let high[0] = 80m
+let low[1] = -10m
+let high[1] = 10m
+let low[2] = -10m
+let high[2] = 10m
+let low[3] = -80m
+let high[3] = 80m
 let run = 0
-while run < 5
-  let i = 0
-  foreach k 1 2 3 4
-    let value = base[i]
-    alter vbase$k dc = $&value
-    let value = span[i]
-    alter vspan$k dc = $&value
-    let i = i + 1
+while run < 10
+  let middle = (low + high) / 2
+  let value = middle[0]
+  alterparam level0 = $&value
+  let value = middle[1]
+  alterparam level31 = $&value
+  let value = middle[2]
+  alterparam level32 = $&value
+  let value = middle[3]
+  alterparam level63 = $&value
+  reset
+  tran 10p 3.5n
+  meas tran high0 find v(dp0) at=3.45n
+  meas tran low0 find v(dn0) at=3.45n
+  let value = middle[0]
+  echo 0 $&run $&value $&high0 $&low0 >> trim_search.txt
+  if high0 > low0
+    let high[0] = middle[0]
+  else
+    let low[0] = middle[0]
   end
-  tran 50p 177n uic
-
-  let i = 0
-  foreach k 1 2 3 4
-    let code = codes[i]
-    let first = -1
-    let j = 0
-    while j < 9
-      let at = 96.9n + j * 10n
-      meas tran high find v(dp$k) at=$&at > /dev/null
-      meas tran low find v(dn$k) at=$&at > /dev/null
-      let level = base[i] + span[i] * j / 8
-      echo $&code $&run $&level $&high $&low >> trim_search.txt
-      if first < 0
-        if high > low
-          let first = j
-        end
-      end
-      let j = j + 1
-    end
-    if first > 0
-      let step = span[i] / 8
-      let slack = 0.005 * abs(base[i] + (first - 0.5) * step)
-      let base[i] = base[i] + (first - 1.25) * step - slack
-      let span[i] = 1.5 * step + 2 * slack
-    end
-    let i = i + 1
+  meas tran high31 find v(dp31) at=3.45n
+  meas tran low31 find v(dn31) at=3.45n
+  let value = middle[1]
+  echo 31 $&run $&value $&high31 $&low31 >> trim_search.txt
+  if high31 > low31
+    let high[1] = middle[1]
+  else
+    let low[1] = middle[1]
+  end
+  meas tran high32 find v(dp32) at=3.45n
+  meas tran low32 find v(dn32) at=3.45n
+  let value = middle[2]
+  echo 32 $&run $&value $&high32 $&low32 >> trim_search.txt
+  if high32 > low32
+    let high[2] = middle[2]
+  else
+    let low[2] = middle[2]
+  end
+  meas tran high63 find v(dp63) at=3.45n
+  meas tran low63 find v(dn63) at=3.45n
+  let value = middle[3]
+  echo 63 $&run $&value $&high63 $&low63 >> trim_search.txt
+  if high63 > low63
+    let high[3] = middle[3]
+  else
+    let low[3] = middle[3]
   end
   destroy all
   let run = run + 1

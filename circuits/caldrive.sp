@@ -1,36 +1,45 @@
-.subckt caldrive vdd vss trk cal vcm boost
+.subckt caldrive vdd vss track drop blocked vcm boost low open
 
 * enable
-xe1n enb trk e1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xe2n e1 cal vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xe1p enb trk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xe2p enb cal vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xe3n en enb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xe3p en enb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3u pd=3u
-* small, as en and enb drive only the switch gates below; boost timing follows trk
+xidle_n  idle track vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xidle_p  idle track vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xlate1_n late1 idle vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xlate1_p late1 idle vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xlate2_n late late1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xlate2_p late late1 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * bootstrap capacitor
-xcb top bottom cap_cmim w=10.9u l=10.9u
-* 180 fF against about 60 fF of switch gates and junctions on boost, for a lift of
-* about 0.75 vdd above vcm; the full vdd would put 1.6 V across a shorting switch
-* whose top plate the last conversion left at 0.3 V
+xcb top bottom cap_cmim w=14u l=14u
+* about 300 fF against about 130 fF on boost, a lift near 0.7 vdd above vcm
 
 * precharge
-xct top boost vdd top sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xcb0 bottom enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-* charges the capacitor to vdd in every idle phase, 1 um is ample for 3.5 ns
+* the bottom plate stays grounded for two stages into track, while the precharged top
+* shares its charge with boost; released at once it was dragged 0.25 V below ground
+xct top boost vdd top sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xcb0 bottom late vss vss sg13_lv_nmos w=8u l=0.13u as=2.4p ad=2.4p ps=16.6u pd=16.6u
 
 * boost path
-xtb boost gp top top sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xin bottom boost vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xgk gp en bottom vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xgd gp boost bottom vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xgu gp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-* gp follows the bottom plate once boosted, through two nmos that both pull it there,
-* so the top pmos never sees more than vdd from gate to source
+xtb boost gp top top sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xin bottom boost vcm vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* lifts the bottom plate to vcm within a track at slow corners
+xgk gp track bottom vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xgd gp boost bottom vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xgu gp track vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
-* discharge
-xpd2 boost vdd pm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xpd1 pm enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-* cascoded by a gate at vdd, so neither device sees the boosted level across it
-.ends
+* discharge, from the clock edge and while idle
+* drop is the internal clock's hold phase, one gate from the pin; the cascode at vdd keeps
+* both devices within vdd of a boost that tops out near vcm plus 0.7 vdd
+xpd2 boost vdd pm vss sg13_lv_nmos w=6u l=0.13u as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xpd1 pm drop vss vss sg13_lv_nmos w=6u l=0.13u as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xpd0 pm idle vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* open detector
+xsense boost vdd copy vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xpreset copy idle vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xlow_p low copy vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xlow_n low copy vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xopen_p open copy vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xopen_n open copy vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* open is high whenever boost is down; the clock generator gates it with its own
+* release, so the blocked port is left without a device here
+.ends caldrive

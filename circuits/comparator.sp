@@ -1,38 +1,53 @@
 .subckt comparator vdd vss ck inp inn dp dn dpb dnb xp xn
 
-* tail switch
-xm0 tail ck vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
-* minimum length so that its on-resistance, not the pair, sets how fast the common mode
-* integrates; 6 um decides 0.5 LSB in about 200 ps at typical
+* tail
+xtail tail ck vss vss sg13_lv_nmos w=20u l=0.13u ng=1 as=6p ad=6p ps=40.6u pd=40.6u
+* wide, because the integration time ahead of the latch is most of the decision at 1 lsb;
+* 16 um cost 10 ps at slow_cold and 12 um 25 ps, for about 15 fF more on ck than 7 um
 
 * input pair
-xm1 xp inp tail vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
-xm2 xn inn tail vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
-* w l of 1.04 um2 gives 5.4 mV offset sigma for the pair (3.9 mV um per device), inside
-* the 5.5 mV budget; minimum length and the area in width, because at the 0.7 V common
-* mode the pair has little overdrive at slow_cold and its current sets the integration time
+xinputp xp inp tail vss sg13_lv_nmos w=16u l=0.16u ng=1 as=4.8p ad=4.8p ps=32.6u pd=32.6u
+xinputn xn inn tail vss sg13_lv_nmos w=16u l=0.16u ng=1 as=4.8p ad=4.8p ps=32.6u pd=32.6u
+* 2.6 um2 a device for 3.4 mV of pair offset sigma; 0.16 um for a lower threshold at the
+* 0.6 V the top plates sag to. 24 um was 25 ps faster at slow_cold, but six such gates
+* added about 20 cu to the top plates and cut every dac step to 0.82 of its weight
 
-* cross-coupled latch
-xm3 dpb dnb xp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xm4 dnb dpb xn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xm5 dpb dnb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u
-xm6 dnb dpb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u
-* half the input pair's width: the latch only needs to regenerate faster than the pair
-* integrates, and its own mismatch is divided by the pair's gain
+* latch
+xlatchnp latchp latchn xp vss sg13_lv_nmos w=4.7u l=0.25u ng=1 as=1.41p ad=1.41p ps=10u pd=10u
+xlatchnn latchn latchp xn vss sg13_lv_nmos w=4.7u l=0.25u ng=1 as=1.41p ad=1.41p ps=10u pd=10u
+xlatchpp latchp latchn vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
+xlatchpn latchn latchp vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
+* nmos at 0.25 um from the length sweep with the slice's loads at slow_cold: 0.13 um
+* leaves almost no overdrive at the metastable point and 0.3 um too little ft; the pmos
+* at minimum length, and wide enough to hold the metastable level above the buffers'
+* threshold at fast_hot, where the 20 um tail pulls both latch nodes down to 0.45 vdd
 
-* reset to vdd
-xm7 dpb ck vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
-xm8 dnb ck vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
-xm9 xp ck vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
-xm10 xn ck vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
-* the integration nodes are reset too, so that no decision leaves history on them;
-* 0.8 um resets 30 fF well inside the track phase, while ck is low
+* reset
+xresetp latchp ck vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u
+xresetn latchn ck vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u
+xequal latchp ck latchn vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xresetxp xp ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xresetxn xn ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* both node pairs go back to vdd and the latch nodes are equalized; integration nodes
+* left a threshold below vdd kept 15 mV of the last decision. the reset must end early in
+* track, because the pair's drains kick the top plates as they rise, and a kick late in
+* track stays in the next sample (0.6 um and 0.4 um took 0.36 ns at typical)
 
 * output buffers
-xm11 dp dpb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xm12 dp dpb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3u pd=3u
-xm13 dn dnb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xm14 dn dnb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3u pd=3u
-* small, to keep the latch nodes light; they drive one gate stage of the dac, the ready
-* cell and the capture gate, about 8 fF
+xbufferpn dp latchp vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xbufferpp dp latchp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xbuffernn dn latchn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xbuffernp dn latchn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* skewed toward the pmos so that dp rises while the latch is still leaving its metastable
+* level; beside a 4 um latch pmos, 4.5 um lifted the losing output to 0.59 vdd at
+* fast_hot, and here it peaks at 0.30 vdd. the latch nodes drive nothing else
+
+* complements
+xcomplementpn dpb dp vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+xcomplementpp dpb dp vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=2 as=0.748p ad=0.418p ps=5.76u pd=2.96u
+xcomplementnn dnb dn vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+xcomplementnp dnb dn vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=2 as=0.748p ad=0.418p ps=5.76u pd=2.96u
+* twice the nmos of an inv_2, because the ready cell's xnor holds decided low through dn
+* until dpb falls, and the dac's first stage and the pass gates put about 10 fF on dpb;
+* the pmos as an inv_2's, since dnb feeds decided through the ready cell's pass pmos
 .ends

@@ -1,45 +1,57 @@
-.subckt ready vdd vss dp dn dpb dnb rst cal ckprev rdy
+.subckt ready vdd vss dp dn dpb dnb rst hold settled ckprev cknext decided
 
-* xnor as one and-or-invert stage
-xt1n same dp t1 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
-xt2n t1 dnb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
-xt3n same dn t2 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
-xt4n t2 dpb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
-xt1p t3 dp vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
-xt2p t3 dnb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
-xt3p same dn t3 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
-xt4p same dpb t3 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
-* 0.8 um gives about 30 ps into the ready gate's 5 fF of input;
-* same = not (dp dnb + dn dpb), high for 00 and 11, so a metastable pair that sags
-* together never reads as a decision; the latch's own complements dpb and dnb save the
-* inverter that a pass-gate xnor needs, which cost 90 ps of ready delay
+* reset complement
+xrstb_n rstb rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrstb_p rstb rst vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* calibration delay
-xd1n d1 ckprev vss vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xd1p d1 ckprev vdd vdd sg13_lv_pmos w=0.3u l=0.6u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xd2n d2 d1 vss vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xd2p d2 d1 vdd vdd sg13_lv_pmos w=0.3u l=0.6u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xd3n d3 d2 vss vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xd3p d3 d2 vdd vdd sg13_lv_pmos w=0.3u l=0.6u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xd4n d4 d3 vss vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xd4p d4 d3 vdd vdd sg13_lv_pmos w=0.3u l=0.6u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-* long channels give about 0.1 ns a stage, so the fallback fires 0.4 ns after ckprev
+* double pass-transistor xnor of dp and dnb
+xpass_one_p decided dpb dnb vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xpass_one_n decided dnb dp vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpass_zero_p decided dnb dpb vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xpass_zero_n decided dpb dn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* decided is high for 10 and 01 only. each decision is passed by a pmos from a
+* complement that stays high, with an nmos following the output that rises, so the
+* edge needs no inverter; 1.6 um pmos took 18 ps off the ready at slow_cold against
+* 0.8 um, now that the complements are as strong as an inv_2
 
-* fallback nand
-xf1n nf cal f1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xf2n f1 d4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xf1p nf cal vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xf2p nf d4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-* near minimum, because it only acts in calibration, where 0.4 ns of delay is wanted
+* calibration fallback
+xlate_n1 late ckprev stack vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xlate_n2 stack hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xlate_p1 late ckprev vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xlate_p2 late hold vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xfallback_n fallback late vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xfallback_p fallback late vdd vdd sg13_lv_pmos w=0.6u l=0.2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* with hold high, cknext rises 0.34 ns after ckprev at slow_cold, so comparator 6
+* fires by about 2.0 ns when every comparator sees almost nothing; the 0.2 um pmos
+* sets that delay
 
-* ready gate, rdy = not (rst or (same and nf))
-xg1n rdy same g1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3u pd=3u
-xg2n g1 nf vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3u pd=3u
-xg3n rdy rst vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.72p ad=0.72p ps=5.4u pd=5.4u
-xg1p g2 same vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
-xg2p g2 nf vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
-xg3p rdy rst g2 vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
-* the rising edge fires the next comparator through two series pmos, so they are wide
-* enough to lift its 15 fF clock load in about 30 ps; the rst pulldown must beat a pmos
-* stack that is still on, so it is wider than the other nmos
+* fire gate
+xfire_rst_n foot rstb vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
+xfire_settled_n gated settled foot vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
+xfire_decided_n readyb decided gated vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.88p ad=0.68p ps=6.96u pd=4.68u
+xfire_fallback_n readyb fallback foot vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xfire_rst_p readyb rstb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xfire_fallback_p hang fallback vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xfire_decided_p readyb decided hang vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xfire_settled_p readyb settled hang vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* readyb = not (rstb and ((decided and settled) or fallback)). settled is tied high in
+* every slice but the first, whose step must settle before comparator 2 fires; rstb and
+* settled are 8 um so that, sitting in series with decided, they cost about 5 ps
+
+* keepers
+xkeep_p readyb cknext vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xkeep_dp both dp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xkeep_dn readyb dn both vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* a comparator whose outputs sag to mid-rail together lifts decided to about 0.45 vdd
+* through the following nmos, which at fast_hot would pull readyb through the
+* driver's threshold; the keeper on cknext and the pair on dp and dn hold it up and
+* let go once either output is fully up, for about 10 ps of delay
+
+* clock driver
+xclock_n cknext readyb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.88p ad=0.68p ps=6.96u pd=4.68u
+xclock_p cknext readyb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=24.1u pd=17.5u
+* 16 um lifts the next comparator's clock with its trim dac's switches, a capture gate,
+* the next fallback and wire, about 90 fF. the falling edge resets the next comparator,
+* whose kick on the top plates must come early in track for the samplers to remove it,
+* so the nmos is 4 um
 .ends

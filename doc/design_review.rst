@@ -91,7 +91,7 @@ First review
      - A stress rule written between any two terminals is broken gate to bulk by every
        bootstrapped switch.
      - minor
-     - The rule is |Vgs|, |Vgd| and |Vds| within 1.32 V.
+     - The rule is \|Vgs\|, \|Vgd\| and \|Vds\| within 1.32 V.
      - sampler bench prints the largest of each at fast_cold
    * - R12
      - and2_1 and the flop's setup use 0.29 ns of the 0.4 ns spare.
@@ -124,9 +124,10 @@ Second review
        have decided 1, leaves a code 3 LSB or more below the transition, because the
        unfired bits read 0.
      - serious
-     - Open. The capture rule needs a deadline for each comparator, so that the first
-       one to miss it reads 1 and every later bit reads 0.
-     - not built, listed as capture_deadlines in signoff/pending
+     - Comparators 1 to 4 each have a deadline, two kit delay cells after their clock.
+       A late flag is set when the next clock has not risen by then, and the first
+       late comparator reads 1 and every later bit 0.
+     - capture bench, four directed cases at every corner (capture_deadlines)
    * - S3
      - An ideal vrefp hides the reference droop that the DAC's charge causes, worth up
        to half an LSB of width at code 47 with 2 pF of decoupling.
@@ -139,9 +140,9 @@ Second review
        one under a 3 % gain error, so comparator 2 decides fast after the largest DAC
        step and the spare reads high.
      - moderate
-     - Open. The conversion bench must first find each real threshold at the same
-       corner and trims.
-     - not built, listed as conversion_thresholds in signoff/pending
+     - The conversion bench first bisects each threshold at the same corner and
+       trims, then converts 0.1 LSB either side of it.
+     - conversion bench
    * - S5
      - A boosted gate that rises while the top plate is still low puts up to 1.6 V from
        gate to drain on a shorting switch or on the sampler switch.
@@ -151,3 +152,197 @@ Second review
        devices still reach 1.40 V at fast_cold.
      - sampler bench at fast_cold; stress in the sine and wake benches is not measured
        yet, listed as boost_stress in signoff/pending
+
+Review of the first-cut circuit
+-------------------------------
+
+The first-cut converter was read against the specification and its own runs. The
+findings C1 to C14 below carry the failing case that was measured on the first cut, and
+D1 to D5 the faults that a further reading found in the budgets that followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At slow_cold only four of the six decisions finish before clk rises. ck1 comes
+       0.61 ns after clk falls, comparator 1 takes 0.70 ns at 0.1 LSB and each ready
+       cell 0.30 to 0.37 ns.
+     - serious
+     - A budget at slow_cold on the schematic with wire loads: start 0.30 ns, each
+       decision 0.25 ns at 1 LSB and 0.45 ns at 0.1 LSB, each ready 0.15 ns (0.22 ns
+       for bit 1). Comparator lengths from a latch sweep with the slice's loads.
+     - conversion bench, stage table at every corner
+   * - C2
+     - ck1 comes from a delay chain that races the sampler's turn-off and loses it by
+       tens of picoseconds.
+     - serious
+     - ck1 fires from the switch gates (the samplers in conversion, the shorting
+       switches in calibration), and rst clears on the same signal.
+     - start bench, turn-off to ck1 at every corner
+   * - C3
+     - Bit 1 is 2.3 to 3.9 LSB from its settled value when comparator 2 integrates.
+     - serious
+     - Predrivers of fan-out four, hold gating out of the stacks, both halves switched
+       together, and ck2 gated by a replica of the bit-1 driver.
+     - conversion bench, settling at each next clock; dac bench
+   * - C4
+     - The ibias path passes 3.05 uA at slow_cold, and nbias is half way after the
+       40 ns bias wait.
+     - serious
+     - A transmission-gate path switch, and a timed boost of the mirror during the
+       bias wait.
+     - bias bench (bias_path_current, bias_settle); wake bench prints nbias
+   * - C5
+     - The trim step at the 31 to 32 carry is 0.000 LSB at fast_cold.
+     - serious
+     - Identical units a bit, the top three bits as seven thermometer segments, the
+       integration nodes loaded only by the two clock switches.
+     - trim bench (trim_step, trim_range); offset bench
+   * - C6
+     - The ready cell is an and-or-invert gate with a reset pulse, and drives the
+       next clock unbuffered.
+     - serious
+     - A double pass-transistor XNOR on the comparator's own buffered outputs and their
+       complements, an RS reset, and an 8 um clock driver in every cell.
+     - ready bench, including both outputs sagging together
+   * - C7
+     - The wake figure times valid, and reads met at slow corners whose first codes
+       are 4 and 6 LSB wrong.
+     - serious
+     - The wake time runs to the first valid code within 1 LSB of the input.
+     - wake bench
+   * - C8
+     - The whole run costs 373 to 784 CPU minutes.
+     - serious
+     - Runs end once their figure is known, one session searches and then times, and
+       the bridges have picosecond delays.
+     - README, CPU time of each bench
+   * - C9
+     - The 50 ps step moves single spares by tens of picoseconds.
+     - moderate
+     - The timed conversions run at a 10 ps step.
+     - conversion bench at slow_cold with the step quartered
+   * - C10
+     - The top-plate common mode falls 150 mV through a conversion.
+     - moderate
+     - Both DAC halves switched together; the kick is open.
+     - conversion bench, common mode at each clock
+   * - C11
+     - The co-simulation bridges add an ideal 1 ns delay.
+     - moderate
+     - Bridge delays of 5 ps, so that the kit buffers set the edges.
+     - wake and offset benches
+   * - C12
+     - The post scripts' figures have no tests.
+     - moderate
+     - The figure code is in the measurement package with its tests.
+     - pytest
+   * - C13
+     - Documents disagree with the run and with each other.
+     - minor
+     - Each figure is quoted once with its run.
+     - the next review
+   * - C14
+     - The Makefile and CI name this machine's Icarus.
+     - minor
+     - benches/icarus.py finds the Icarus that matches ngspice's d_cosim library and
+       fails clearly without it.
+     - .ci/run
+   * - D1
+     - The comparator budget needs a time constant that no table shows, and the XNOR
+       would load the latch again.
+     - serious
+     - Latch length from a sweep with the slice's loads, the comparator's own buffers
+       give both polarities, and the offset covers pair and latch together.
+     - comparator bench and delay table
+   * - D2
+     - The 16 Cu step cannot settle inside a 0.15 ns ready.
+     - serious
+     - Bit 1's ready may take 0.22 ns, and a replica of its driver gates ck2.
+     - conversion bench, settling at ck2
+   * - D3
+     - In calibration no sampler turns off, so ck1 has no trigger.
+     - serious
+     - ck1 fires once the switches that sampled are off, in both modes.
+     - start bench, both modes
+   * - D4
+     - With hold high and cal low, six near-zero decisions run past the window.
+     - moderate
+     - The fallback is enabled whenever hold is high, with its delay set at slow_cold.
+     - ready bench (fallback); offset bench
+   * - D5
+     - The CPU cap cannot close with the locked mismatch run.
+     - serious
+     - 360 CPU minutes in all and 20 for one run.
+     - README, CPU time of each bench
+
+Coverage status
+---------------
+
+The status below is that of the circuits in this revision, from the single runs named
+in the README and the block benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Id
+     - Status
+   * - R1, R2, R3, R9
+     - Built. R3 and R9 pass the logic bench. R1 and R2 are covered at typical only,
+       by the conversion and wake benches.
+   * - R4, D4
+     - Built (the fallback is enabled while hold is high). The offset bench that prints
+       the sixth decision time does not finish in its 20 minutes.
+   * - R5, R6
+     - Built. The power-down row is open at 10.9 uA (leakage bench).
+   * - R7
+     - Changed. The unit capacitor is 1.82 um square with no fixed capacitor, and the
+       conversion bench at typical puts every transition within 0.2 LSB of ideal.
+   * - R8, C8, D5
+     - Open. A conversion costs about 30 CPU seconds, and the wake, offset and
+       codewidth runs exceed 20 CPU minutes.
+   * - R10, C5
+     - Met at every corner in the trim bench. The mismatch run that shows
+       monotonicity has not been run.
+   * - R11, S5
+     - The sampler rows are open at fast_cold (1.52 V). Stress in the sine and wake
+       benches is not measured.
+   * - R12, S2
+     - Built. The capture bench passes its four cases at every corner.
+   * - S1, S3
+     - Built. The codewidth bench does not finish in its 20 minutes.
+   * - S4
+     - Built. The conversion bench found all six thresholds at typical.
+   * - C1, D1
+     - Open. Met at typical (1.19 ns of spare); at slow_cold the chain is up to
+       0.3 ns longer than the window, mostly in the ready cells.
+   * - C2, D3
+     - Built. The start bench shows ck1 after the turn-off at every corner, but the
+       start is 0.38 ns (conversion) and 0.48 ns (calibration) at slow_cold.
+   * - C3, D2
+     - Open. At typical the top plates are 0.3 to 0.6 LSB from settled at ck2.
+   * - C4
+     - Met at every corner but slow_hot, where nbias is 3.46 % from final at 40 ns.
+   * - C6
+     - Built. The ready bench shows that two sagging outputs do not fire the next
+       clock. The ready delay is 0.16 to 0.19 ns at slow_cold in the block bench.
+   * - C7
+     - Built. The wake bench times the first valid code within 1 LSB.
+   * - C9
+     - The quartered-step run at slow_cold is not possible while no conversion
+       finishes there. See the README for the run at typical.
+   * - C10
+     - Open. The common mode falls 0.19 V through a conversion at typical.
+   * - C11
+     - Built (5 ps bridge delays).
+   * - C12
+     - Built. The sampler's figure code moved into spenra/sampler.py with its tests.
+   * - C13, C14
+     - Built.

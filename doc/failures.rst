@@ -105,3 +105,155 @@ the bias wait, not 36, because some steps needed more than five codes, and the b
 failed its own check that calibration had ended before the ramp. The ramp now starts
 after the longest wake of 66 cycles, and the wake bench runs to 400 ns for the same
 reason.
+
+Second cut
+----------
+
+The failures below were met while rebuilding the chain for the slow_cold budget. The
+runs named are block benches (dac, ready, start) and scratch runs of the whole
+converter at typical.
+
+The NOR predrivers of the DAC were too slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first-cut DAC gated each bottom-plate driver with hold inside a three-input NOR,
+so each predriver had a three-high PMOS stack. Bit 1 took well over its 0.22 ns budget
+at slow_cold in the dac bench. Hold now gates shared rails (a footer and a header)
+outside the switching stacks, and each predriver has a fan-out of about four.
+
+Single-finger drivers carried too much junction capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 16 Cu drivers were drawn as one finger each, whose drain area loaded the plate
+node and slowed the step. The drivers are now folded into two to eight fingers with
+the drain areas of a folded device.
+
+The hold rails floated and glitched the plates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With hold high, the shared rails were left floating, and a comparator's decision
+coupled through them into the first stages, so a plate moved by a few millivolts in
+calibration. Each rail now has a small device that ties it to the opposite supply
+while hold is high.
+
+A sagging comparator fired the next clock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At fast_hot a metastable comparator lifted both outputs together to about a third of
+vdd, and the pass-transistor XNOR passed enough of that to fire the next comparator in
+the ready bench. Keepers now hold the ready cell's inner node up, and the next clock
+low, until one output is fully up.
+
+The settling replica slowed bit 1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A replica of the bit-1 driver that tells the ready cell when the 16 Cu step has
+settled first hung on the bit-1 plate node itself and slowed it. The replica now has
+its own driver, whose gate comes from the first ready cell's decided signal.
+
+Bit 2 had not settled at comparator 3
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the dac bench at slow_cold, bit 2 was 0.43 to 0.91 LSB from its final value when
+comparator 3 fired, because the bit-1 step still rang on the shared reference and
+ground. This needs the comparator's complements switching at the strength of a kit
+inv_2 with dp and dn, and is open.
+
+The bench started on a ramping reference
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first dac bench measured its first conversion while vrefp was still charging the
+decoupling, and read a slow bit 1. Every bench that times the DAC now waits for the
+supply and the reference to settle before its first edge.
+
+The bits of the last conversion reached the next sample
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With every trim at code 32, the conversion bench at typical found the threshold of
+code 32 more than 0.8 LSB below zero. The top plates, saved at each sample, carried
+45 mV of the previous conversion at the sample instant and 7 mV when comparator 1
+fired, alternating with the last decision. Comparators 2 to 6 reset about 0.4 ns into
+track, so their bits stepped the plates late in the track phase and the samplers had
+no time to follow. The DAC now rests while the samplers track as well as while hold is
+high (a kit nand2b gate of hold and the sampler hold), and the difference at the sample
+fell below 0.1 mV.
+
+The comparator was slow under the slice's real loads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the ready cell, the bit-1 first stages, the capture gate and wire on its outputs,
+the first-cut comparator took 288 ps at 1 LSB and 506 ps at 0.1 LSB at slow_cold in
+the comparator bench. Its 7 um tail integrated slowly, and the weak complement inverter
+held the ready cell's XNOR low through dn. The tail is now 20 um, the latch PMOS 6 um
+and each complement twice an inv_2's NMOS, for 264 ps and 419 ps with a 24 um pair.
+
+A wide tail lifted the losing output
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 20 um tail pulls both latch nodes to about 0.45 vdd before regeneration, and a
+4.5 um buffer PMOS beside a 4 um latch PMOS then lifted the losing output to 0.59 vdd
+at fast_hot. The latch PMOS is 6 um and the buffer PMOS 4 um, for 0.30 vdd.
+
+A wide input pair shrank every DAC step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A 24 um input pair saved 25 ps at slow_cold, but six such gates on each top plate
+added about 20 Cu, and the conversion bench at typical put transition 48 near 13 LSB
+instead of 16. A short run of the whole converter read every bit step at 0.82 of its
+weight. The pair is back at 16 um, the fixed capacitor is gone and the unit capacitor
+is 1.82 um square, which put transitions 48, 40, 36, 34 and 33 at 15.95, 8.12, 3.95,
+1.90 and 0.82 LSB in the conversion bench at typical.
+
+The trim step collapsed behind the wide tail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The wider tail and pair shortened the integration, and the trim step fell to 0.023 LSB
+at slow_hot with 0.15 um units. Wider units restored it, though not in proportion to
+their width, since the clock switches share the current. With 0.63 um units and the
+16 um pair the trim bench gives 0.074 LSB at slow_hot and 0.120 LSB at fast_cold.
+
+The late resets of comparators 2 to 6 stayed in the next sample
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Comparators 2 to 6 reset 1.3 ns into the 1.5 ns track at typical, because their
+clocks fell 0.4 ns after rst through a 0.8 um NMOS in each ready cell and their 0.6 um
+reset PMOS took another 0.4 ns. The pair's drains kicked the top plates too late for
+the samplers to remove it, and a conversion at +0.06 LSB read -0.005 LSB on the plates
+after one at -0.3 LSB. The ready cell's reset path and the comparator's reset devices
+are wider, and the same sequence now reads within 0.003 LSB.
+
+The bias boost stopped short or overshot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A switch in the source of the boost diode moved its current, so the boost ratio was
+off, and both boost switches went into the drains. Released together, the boost
+diodes let go before the boost PMOS legs, which kept pumping, and nbias overshot by
+3 %, so the legs now stop one inverter earlier. A 40 fF timer ended the boost at
+12.6 ns with nbias 20 % short, and the timer is 75 fF. With it nbias is within 1 % at
+40 ns at every corner but slow_hot (3.46 %), which is open.
+
+The sampler lost its boost to the kick capacitor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drop device that pulls the switch gate to the bottom plate barely turned on at
+slow_cold, because the lift gave its gate only about 0.6 V over a source at 1.0 V, and
+turn-off waited about 250 ps for the late discharge. A 75 fF capacitor from the hold
+phase to the gate now turns the switch off one gate after hold, but it loads the gate
+node and couples the gate swing back onto the phase node, so the time constant at the
+slow corners and the stress on the logic devices at the fast corners got worse. The
+50 ohm source also charges the boot capacitor's bottom plate, which sets a floor near
+90 ps on the time constant for these sizes. Both are open.
+
+rst waited for the samplers to close again
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ck1's latch released only once a switch had closed again, so rst came 0.64 ns after
+clk rose at slow_cold. A signal from the clock that falls two inverters after ck rises
+now holds ck1 back, and rst is the inverse of ck1.
+
+The clk pin edge was 140 ps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clk pin carries about 80 fF of pd-gate devices, on which the bench's buf_4 gave
+140 ps edges at slow_cold against the 30 ps of the benches' rule. The benches drive clk
+through a buf_16.

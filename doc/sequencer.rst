@@ -30,15 +30,27 @@ Wake sequence
 
 Cycles count rising clock edges after ``pd`` falls.
 
-=========================================== ============= ==========
-Phase                                       Noiseless     Worst case
-=========================================== ============= ==========
-release synchroniser (two flops)            2             2
-bias wait                                   8             8
-six steps, each of one discarded code and the votes  6 x (1 + 5)   6 x (1 + 8)
-hand-over and first converted code          2             2
-``valid`` rises at edge                     48 (240 ns)   66 (330 ns)
-=========================================== ============= ==========
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Noiseless
+     - Worst case
+   * - release synchroniser (two flops)
+     - 2
+     - 2
+   * - bias wait
+     - 8
+     - 8
+   * - six steps, each of one discarded code and the votes
+     - 6 x (1 + 5)
+     - 6 x (1 + 8)
+   * - hand-over and first converted code
+     - 2
+     - 2
+   * - ``valid`` rises at edge
+     - 48 (240 ns)
+     - 66 (330 ns)
 
 ``cal`` and ``hold`` rise together at edge 10 and fall when the sixth step
 ends. The code converted while ``cal`` falls is discarded, and ``valid``

@@ -58,9 +58,10 @@ the threshold against the other five, and the search can't converge through
 it. The script also prints each threshold and the polarity that it found.
 
 The offset sigma is computed, not simulated. It is the root sum of squares of
-3.9 mV um over the square root of W L for each input device of
-``circuits/comparator.sp`` (the lv NMOS mismatch of the kit), which gives
-5.41 mV for the 8 um by 0.13 um pair.
+the input pair's mismatch (3.9 mV um over the square root of W L for each device of
+``circuits/comparator.sp``, the kit's lv NMOS coefficient) and the latch's, referred
+to the input by the factors in ``spenra/tables.py``. Those factors were measured on an
+earlier latch and have not been measured again on the present sizes.
 
 The plan bounds the step to 0.055 to 0.12 LSB at every corner and asks for a
 range of at least five sigmas. These are the plan's figures, not the
@@ -69,30 +70,22 @@ specification's.
 Code width bench
 ----------------
 
-``benches/codewidth.py`` is a command bench. It writes one deck a run that
-includes the signoff header and cell netlist, the bench fixture,
-``circuits/slice.sp`` and ``circuits/adc_core.sp``, runs ngspice on it in the
-run folder, and reads the captured codes with the helpers of
-``spenra/converter.py``. The deck is the conversion bench's: 50 ohm inputs
-about vcm, the kit-buffered clock, the PMOS ibias mirror, a 2 ns supply ramp
-and a dummy first conversion. Each later period converts one input, which
-changes in track and is held through the falling clock edge. The bench checks
-that the recorded inputs at the falling edges are the levels that it asked for.
+``benches/codewidth.py`` is a command bench that runs one ngspice session on
+``adc_core`` with the sequencer co-simulated. pd is released after the supply ramp,
+and the sequencer searches the six trims as on any wake. Once valid has risen, the
+bench reads the trim codes and converts at the same trims, so that the widths include
+only the offset that the search leaves. The inputs come through 50 ohm and change in
+track.
 
-Every trim is at code 32 in this bench. The trim search on the slices is not
-built yet, so the widths include each comparator's offset at that code, and
-the bench says so in its output.
-
-The bench searches transitions 15, 16, 31, 32, 47 and 48 together. Each
-window is the ideal transition +-1.5 LSB. The first run converts both ends of
-every window, and the bench exits with an error unless the low end gives a
-code below the transition and the high end a code at or above it. Each later
-run converts the middle of every bracket still wider than 0.02 LSB, and
-converts a middle shared by two brackets once. Every code narrows every
-bracket, so the end of one window can halve its neighbour's. The bench stops
-with an error if any two conversions give codes out of the order of their
-inputs, or if the brackets are still open after 12 runs. A transition is the
-middle of its final bracket.
+The bench searches transitions 15, 16, 31, 32, 47 and 48 together. Each window is the
+ideal transition +-1.5 LSB. The first round converts both ends of every window, and
+the bench exits with an error unless the low end gives a code below the transition and
+the high end a code at or above it. Each later round converts the middle of every
+bracket still wider than 0.02 LSB, and converts a middle shared by two brackets once.
+Every code narrows every bracket, so the end of one window can halve its neighbour's.
+The bench stops with an error if two conversions give codes out of the order of their
+inputs, or if the brackets are still open after 12 rounds. A transition is the middle
+of its final bracket.
 
 ===================== =======================================================
 Figure                Definition
@@ -107,49 +100,27 @@ The specification holds the three widths within 0.5 LSB of ideal. The gain
 is printed for the plan's 3 % bound and gates nothing. The agreement of these
 widths with the model is not printed, because the model is not built.
 
-The first run converts 12 inputs and each later one at most 6, so a corner
-costs the first run plus seven halvings from the 2 LSB that the window ends
-leave, about 320 ns of transient in eight runs. At the 3.7 s of CPU for each
-nanosecond that ``adc_core`` takes at typical, that is about 20 CPU minutes a
-corner when every window brackets. A window that does not bracket stops the
-bench after the first run, which takes 4.4 CPU minutes.
+A wake takes 60 to 70 conversions and the search about 60 more, and a conversion of
+the whole converter costs about 30 CPU seconds, so the bench does not finish inside
+its 20 minutes at any corner.
 
 Results
 -------
 
-The figures below come from the schematic netlists in the whole ``signoff run``
-of ``.ci/run`` on a fresh clone of commit 2c718eb, with the configuration's
-``reltol=1e-3``. Thresholds are in mV of differential input.
+The trim figures below come from the trim bench, run with ``signoff sim`` at each
+corner on the circuits of this revision. Thresholds are in mV of differential input,
+and sigma is the computed offset sigma of pair and latch.
 
-========== ======== ======== ======== ======== ========== =========== ==============
-Corner     Code 0   Code 31  Code 32  Code 63  step_lsb   range_lsb   range_sigmas
-========== ======== ======== ======== ======== ========== =========== ==============
-typical    +48.65   +1.17    -0.30    -47.90   0.0788     5.149       8.93
-slow_hot   +43.07   +1.47    -0.60    -42.23   0.1105     4.549       7.89
-slow_cold  +21.86   +0.80    -0.65    -21.78   0.0772     2.328       4.04
-fast_cold  +45.76   +0.20    +0.20    -45.44   0.0000     4.864       8.43
-fast_hot   none     none     none     none     none       none        none
-========== ======== ======== ======== ======== ========== =========== ==============
+========== ======== ======== ======== ======== ======== ========== =========== ==============
+Corner     Code 0   Code 31  Code 32  Code 63  Sigma    step_lsb   range_lsb   range_sigmas
+========== ======== ======== ======== ======== ======== ========== =========== ==============
+typical    +40.86   +0.95    -0.95    -41.17   3.87     0.1010     4.375       10.60
+slow_hot   +37.73   +0.69    -0.69    -38.20   4.26     0.0740     4.050       8.91
+slow_cold  +58.05   +0.93    -0.95    -58.52   3.80     0.1000     6.217       15.35
+fast_cold  +41.17   +1.12    -1.12    -42.42   3.71     0.1198     4.458       11.27
+fast_hot   +51.80   +0.85    -0.85    -51.80   4.04     0.0906     5.525       12.82
+========== ======== ======== ======== ======== ======== ========== =========== ==============
 
-Code 63 reads as a positive input at every corner where the bench ended. The
-step meets the plan's bound at typical, slow_hot and slow_cold. At fast_cold
-codes 31 and 32 give the same threshold, so bit 5 is worth no more than bits 0
-to 4 together. At fast_hot the search lost the threshold of code 0 in its fifth
-run and the bench printed no figure. The range falls short of five sigmas at
-slow_cold.
-
-The codewidth bench in the same run gave these figures, with every trim at
-code 32. At slow_hot and slow_cold the conversions do not finish in the
-window, and the bench stopped with no figure.
-
-========== ================ ================ ================= =======
-Corner     width_low_lsb    width_mid_lsb    width_high_lsb    gain
-========== ================ ================ ================= =======
-typical    1.8438           1.0156           0.4062            0.9873
-fast_cold  2.0156           1.0000           0.2656            0.9531
-fast_hot   2.4219           0.9844           0.0000            0.9297
-========== ================ ================ ================= =======
-
-Transition 16 sits high and transition 48 low, both by about 0.6 to 1.4 LSB,
-which points at the residue that comparator 2 sees after the largest DAC step.
-At typical the bench took 8 ngspice runs and 5.9 CPU minutes.
+Code 63 reads as a positive input at every corner. The step meets the plan's bound at
+every corner, with fast_cold at its upper edge. The mismatch run, which shows
+monotonicity under mismatch, has not been run on these sizes.

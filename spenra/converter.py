@@ -46,3 +46,72 @@ def captured_codes(time, bits, at, vdd):
         raise ValueError(f"{len(bits)} bit waves, 6 needed")
     levels = [sample_levels(time, bit, at, vdd / 2) for bit in bits]
     return codes_from_bits(levels)
+
+
+def first_rise(time, wave, vdd, start, stop):
+    crossings = edges(time, wave, vdd / 2, "rise")
+    inside = crossings[(crossings > start) & (crossings < stop)]
+    return float(inside[0]) if len(inside) else None
+
+
+def stages(time, waves, vdd, fall, rise, lsb):
+    # one conversion: comparator k fires at ck_k and decides when dp_k or dn_k rises;
+    # the dac step of bit k is judged by the top-plate difference at ck_k+1 against its
+    # value at decision k+1, just before step k+1 moves the plates
+    clocks, decisions, readies, settling, common = [], [], [], [], []
+    difference = np.asarray(waves["topp"]) - np.asarray(waves["topn"])
+    middle = (np.asarray(waves["topp"]) + np.asarray(waves["topn"])) / 2
+    for k in range(1, 7):
+        start = clocks[-1] if clocks else fall
+        clock = first_rise(time, waves[f"ck{k}"], vdd, start if k > 1 else fall, rise)
+        if clock is None:
+            break
+        if k > 1 and decisions[-1] is not None:
+            readies.append(clock - decisions[-1])
+        clocks.append(clock)
+        common.append(float(np.interp(clock, time, middle)))
+        decided = decision_time(time, waves[f"dp{k}"], waves[f"dn{k}"], vdd, clock, rise)
+        decisions.append(decided)
+        if decided is None:
+            break
+    for k in range(1, len(clocks)):
+        if decisions[k] is not None and k < 6:
+            at_clock, settled = np.interp([clocks[k], decisions[k]], time, difference)
+            settling.append(float(abs(at_clock - settled) / lsb))
+    return {
+        "start": clocks[0] - fall if clocks else None,
+        "clocks": clocks,
+        "decisions": [None if decided is None else decided - clock for decided, clock in zip(decisions, clocks)],
+        "readies": readies,
+        "settling_lsb": settling,
+        "common_v": common,
+        "last": decisions[-1] if len(decisions) == 6 else None,
+    }
+
+
+def wake_figures(release, captures, codes, levels, valid, count=8, lsb=1.0):
+    # the wake ends at the capture of the first code that is flagged valid and lies within
+    # 1 LSB of its input; the code error is the worst of the first count valid codes
+    if not len(captures) == len(codes) == len(levels) == len(valid):
+        raise ValueError("captures, codes, levels and valid flags differ in length")
+    if any(later <= earlier for earlier, later in zip(captures, captures[1:])):
+        raise ValueError("captures must rise")
+    errors = [code - int(ideal) for code, ideal in zip(codes, ideal_codes(levels, lsb))]
+    flagged = [index for index, flag in enumerate(valid) if flag]
+    if not flagged:
+        raise ValueError("no code is flagged valid")
+    if any(not flag for flag in valid[flagged[0]:]):
+        raise ValueError("valid falls again after it rose")
+    first = flagged[:count]
+    if len(first) < count:
+        raise ValueError(f"only {len(first)} valid codes, {count} needed")
+    good = [index for index in flagged if abs(errors[index]) <= 1]
+    if not good:
+        raise ValueError("no valid code lies within 1 LSB of its input")
+    if captures[good[0]] <= release:
+        raise ValueError("the first good code comes before the release")
+    return captures[good[0]] - release, max(abs(errors[index]) for index in first), errors
+
+
+def ideal_codes(levels, lsb=1.0):
+    return [min(63, max(0, 32 + int(np.floor(level / lsb)))) for level in levels]

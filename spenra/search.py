@@ -142,3 +142,87 @@ class Brackets:
     def transition(self, k):
         self.width(k)
         return sum(self.bounds[k]) / 2
+
+
+def bracket_threshold(convert, k, centre, half_width, resolution, distance, attempts=3):
+    # bisect the input (in LSB) at which the code reaches k, then convert at distance
+    # either side of the midpoint; that pair must fall on both sides of k, else the
+    # window moves by its width towards the pair and the search starts again
+    if not 0 < resolution < half_width or not distance > resolution:
+        raise ValueError("need 0 < resolution < half width and distance > resolution")
+    for _ in range(attempts):
+        lo, hi = centre - half_width, centre + half_width
+        while hi - lo > resolution:
+            middle = (lo + hi) / 2
+            if convert(middle) >= k:
+                hi = middle
+            else:
+                lo = middle
+        threshold = (lo + hi) / 2
+        below, above = convert(threshold - distance), convert(threshold + distance)
+        if below < k <= above:
+            return threshold
+        if below >= k and above >= k:
+            centre -= 2 * half_width
+        elif below < k and above < k:
+            centre += 2 * half_width
+        else:
+            raise ValueError(f"transition {k}: code {below} at {threshold - distance:+.4f} LSB "
+                             f"and {above} at {threshold + distance:+.4f} LSB")
+    raise ValueError(f"transition {k}: not found in {attempts} windows of {2 * half_width} LSB")
+
+
+class Readout:
+    # thresholds of several comparators read through one input: every conversion gives
+    # each comparator's decision at the same level, and the next level splits the widest
+    # interval still open; a comparator whose decisions cross (a 1 below a 0) is closed
+    # and read at the 50 % point of its decisions
+    def __init__(self, count, window, resolution, reach):
+        if not 0 < resolution < window <= reach:
+            raise ValueError("need 0 < resolution < window <= reach")
+        self.count, self.window, self.resolution, self.reach = count, window, resolution, reach
+        self.seen = [[] for _ in range(count)]
+
+    def bounds(self, k):
+        zeros = [level for level, bit in self.seen[k] if bit == 0]
+        ones = [level for level, bit in self.seen[k] if bit == 1]
+        return (max(zeros) if zeros else None), (min(ones) if ones else None)
+
+    def next_level(self):
+        best, level = 0.0, None
+        for k in range(self.count):
+            lo, hi = self.bounds(k)
+            if lo is None and hi is None:
+                candidate, width = 0.0, math.inf
+            elif lo is None:
+                if hi <= -self.reach:
+                    raise ValueError(f"comparator {k + 1}: threshold below {-self.reach} LSB")
+                candidate, width = max(hi - self.window, -self.reach), math.inf
+            elif hi is None:
+                if lo >= self.reach:
+                    raise ValueError(f"comparator {k + 1}: threshold above {self.reach} LSB")
+                candidate, width = min(lo + self.window, self.reach), math.inf
+            elif hi < lo:
+                continue
+            else:
+                candidate, width = (lo + hi) / 2, hi - lo
+            if width > self.resolution and width > best:
+                best, level = width, candidate
+        return level
+
+    def add(self, level, decisions):
+        if len(decisions) != self.count or any(bit not in (0, 1) for bit in decisions):
+            raise ValueError(f"{len(decisions)} decisions of 0 or 1 expected, {self.count} needed")
+        for k, bit in enumerate(decisions):
+            self.seen[k].append((level, bit))
+
+    def thresholds(self):
+        found = []
+        for k in range(self.count):
+            levels = sorted(level for level, _ in self.seen[k])
+            if len(set(levels)) != len(levels):
+                raise ValueError(f"comparator {k + 1}: a level was converted twice")
+            ordered = sorted(self.seen[k])
+            found.append(transition_from_ramp([level for level, _ in ordered], [bit for _, bit in ordered],
+                                              allow_noise=True))
+        return found

@@ -16,6 +16,9 @@ BENCHES = ROOT / "benches" / "tables"
 BUILD = ROOT / "build" / "tables"
 CHART = ROOT / "doc" / "plots" / "gmid.png"
 COMPARATOR = ROOT / "circuits" / "comparator.sp"
+TRIM_DAC = ROOT / "circuits" / "trim_dac.sp"
+BIAS = ROOT / "circuits" / "bias.sp"
+READY = ROOT / "circuits" / "ready.sp"
 
 DEVICES = ("nmos", "pmos")
 LENGTHS = (0.13, 0.2, 0.3, 0.5, 1.0)
@@ -33,7 +36,10 @@ COMPARATOR_CORNERS = {
     "fast_hot": ("mos_ff", 1.32, 125.0),
 }
 LSB = 18.75e-3
-INPUTS_LSB = (0.1, 0.5, 1.0, 4.0, 16.0)
+INPUTS_LSB = (0.1, 0.5, 1.0, 4.0)
+LATCH_LENGTHS = (0.13, 0.2, 0.3)
+LATCH_INPUTS_LSB = (0.1,)
+LATCH_PREFIX = "xlatch"
 FIT_LIMIT_LSB = 1.0
 SUMMARY_GM_ID = (10.0, 15.0)
 WORKERS = 2
@@ -41,6 +47,7 @@ WORKERS = 2
 GMID_COLUMNS = ("length_um", "vgs_v", "id_per_um_a", "gm_id_per_v", "gain", "ft_hz", "vth_v")
 DELAY_COLUMNS = ("corner", "input_lsb", "delay_positive_s", "delay_negative_s")
 TAU_COLUMNS = ("corner", "tau_s", "intercept_s")
+LATCH_COLUMNS = ("corner", "device", "length_um", "input_lsb", "delay_positive_s", "delay_negative_s")
 QUANTITIES = ("current", "gm", "gds", "cgg", "cgsol", "cgdol", "vth")
 
 # operating-point gm must match dID/dVGS this closely above 1 nA
@@ -326,11 +333,18 @@ def crossing_time(time, signal, level, rising=True, after=None):
     return float(time[i] + (level - signal[i]) * (time[i + 1] - time[i]) / (signal[i + 1] - signal[i]))
 
 
-def decision(time, clock, positive, negative, supply):
+def decision(time, clock, positive, negative, supply, allow_both=False):
+    # the deck clocks a first decision on the opposite input and then the measured one,
+    # so the delay runs from the last rising clock edge
     half = supply / 2
-    start = crossing_time(time, clock, half, rising=True)
-    if start is None:
+    time = numpy.asarray(time, dtype=float)
+    clock = numpy.asarray(clock, dtype=float)
+    if time.shape != clock.shape or time.size < 2:
+        raise SimulationError("time and ck must be equal arrays of at least 2 points")
+    rising = numpy.flatnonzero((clock[:-1] < half) & (clock[1:] >= half))
+    if rising.size == 0:
         raise SimulationError("ck never rises through vdd/2")
+    start = crossing_time(time, clock, half, rising=True, after=time[rising[-1]])
     for name, output in (("dp", positive), ("dn", negative)):
         if numpy.interp(start, time, output) >= half:
             raise SimulationError(f"{name} is not low when ck rises")
@@ -339,6 +353,8 @@ def decision(time, clock, positive, negative, supply):
     fired = {name: moment for name, moment in times.items() if moment is not None}
     if not fired:
         raise SimulationError("neither dp nor dn rises after ck")
+    if len(fired) == 2 and not allow_both:
+        raise SimulationError("both dp and dn rise after ck")
     winner = min(fired, key=fired.get)
     return winner, fired[winner] - start
 
@@ -360,54 +376,249 @@ def regeneration_fit(inputs_v, delays_s):
     return float(tau), float(intercept)
 
 
-def comparator_run(corner, input_lsb, directory, comparator=COMPARATOR):
-    library, supply, temperature = COMPARATOR_CORNERS[corner]
-    settings = corner_settings(library, temperature, supply, input_lsb)
-    settings[r"^\.include \S*comparator\.sp[ \t]*$"] = f".include {Path(comparator).resolve()}"
-    text = configure((BENCHES / "comparator_delay.sp").read_text(), settings)
-    name = f"comparator_{corner}_{'p' if input_lsb > 0 else 'n'}{abs(input_lsb):g}"
-    output = run_deck(text, Path(directory) / "run" / name, "delay.dat")
+def latch_variant(text, device, length_um):
+    # the latch devices are the comparator's lines named xlatch*, one pair of each type
+    model = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}[device]
+    lines, changed = [], 0
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith(LATCH_PREFIX) and model in fields:
+            line, count = re.subn(r"(?<=\s)l=[0-9.]+(?:e-?[0-9]+)?u?(?=\s|$)", f"l={length_um:g}u", line)
+            changed += count
+        lines.append(line)
+    if changed != 2:
+        raise TableError(f"found {changed} latch {device} lengths, expected 2")
+    return "\n".join(lines) + "\n"
 
-    time, values = read_wrdata(output, 3)
-    winner, delay = decision(time, *values.T, supply)
-    expected = "dp" if input_lsb > 0 else "dn"
-    if winner != expected:
-        raise SimulationError(f"{name}: {winner} fired for an input of {input_lsb:+g} LSB")
-    return delay
+
+def latch_length(text, device):
+    model = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}[device]
+    lengths = set()
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith(LATCH_PREFIX) and model in fields:
+            found = re.search(r"(?<=\s)l=([0-9.]+)u(?=\s|$)", line)
+            if found:
+                lengths.add(float(found.group(1)))
+    if len(lengths) != 1:
+        raise TableError(f"the latch {device} devices have lengths {sorted(lengths)}, expected one")
+    return lengths.pop()
+
+
+def comparator_run(corner, inputs_lsb, directory, name, comparator_text, allow_both=False):
+    # one deck a corner and latch variant decides every input in turn
+    library, supply, temperature = COMPARATOR_CORNERS[corner]
+    variant = Path(directory) / "run" / f"{name}.sp"
+    variant.parent.mkdir(parents=True, exist_ok=True)
+    variant.write_text(comparator_text)
+    settings = corner_settings(library, temperature, supply)
+    settings[r"^\.include \S*comparator\.sp[ \t]*$"] = f".include {variant.resolve()}"
+    merged = Path(directory) / "run" / f"{name}_trim.sp"
+    merged.write_text(merged_units(TRIM_DAC.read_text()))
+    settings[r"^\.include \S*trim_dac\.sp[ \t]*$"] = f".include {merged.resolve()}"
+    settings[r"^\.include \S*bias\.sp[ \t]*$"] = f".include {BIAS}"
+    settings[r"^\.include \S*ready\.sp[ \t]*$"] = f".include {READY}"
+    settings[r"^foreach value .*$"] = "foreach value " + " ".join(f"{value:g}" for value in inputs_lsb)
+    text = configure((BENCHES / "comparator_delay.sp").read_text(), settings)
+    folder = Path(directory) / "run" / name
+    run_deck(text, folder, f"delay_{inputs_lsb[-1]:g}")
+
+    # a wrong decision stays in the table with the time of the output that fired, and is
+    # listed as a miss
+    delays, misses = {}, []
+    for value in inputs_lsb:
+        time, values = read_wrdata(folder / f"delay_{value:g}", 3)
+        try:
+            winner, delay = decision(time, *values.T, supply, allow_both)
+        except SimulationError as error:
+            raise SimulationError(f"{name}, input {value:+g} LSB: {error}") from None
+        expected = "dp" if value > 0 else "dn"
+        if winner != expected:
+            misses.append(f"{name}: {winner} fired for an input of {value:+g} LSB")
+        delays[value] = delay
+    return delays, misses
+
+
+def merged_units(text):
+    # the trim dac draws every unit as its own device for the mismatch runs; a nominal run
+    # gets the same circuit faster with each block's units as one device with m
+    groups, order, kept = {}, [], []
+    for line in text.splitlines():
+        found = re.match(r"(x\w+?)_(\d+)(\s.*)$", line)
+        if found and " m=" not in line:
+            key = (found.group(1), found.group(3))
+            if key not in groups:
+                groups[key] = 0
+                order.append(key)
+                kept.append(key)
+            groups[key] += 1
+        else:
+            kept.append(line)
+    lines = [f"{key[0]}{key[1]} m={groups[key]}" if isinstance(key, tuple) else key for key in kept]
+    return "\n".join(lines) + "\n"
+
+
+def signed(sizes):
+    return [sign * size for size in sizes for sign in (1, -1)]
+
+
+def latch_jobs(text):
+    # the design point, then each latch type over the swept lengths with the other at its design length
+    jobs = {("design", 0.0): text}
+    for device in ("nmos", "pmos"):
+        design = latch_length(text, device)
+        for length in LATCH_LENGTHS:
+            if not math.isclose(length, design):
+                jobs[(device, length)] = latch_variant(text, device, length)
+    return jobs
+
+
+def latch_choice(table, device, input_lsb):
+    # the length whose worst delay over every corner and both input signs is shortest;
+    # a tie goes to the shorter length
+    worst = {}
+    for i, name in enumerate(table["device"]):
+        if name == device and math.isclose(table["input_lsb"][i], input_lsb):
+            delay = max(table["delay_positive_s"][i], table["delay_negative_s"][i])
+            length = float(table["length_um"][i])
+            worst[length] = max(worst.get(length, 0.0), delay)
+    if not worst:
+        raise TableError(f"no latch {device} rows at {input_lsb:g} LSB")
+    return min(worst.items(), key=lambda item: (item[1], item[0]))
 
 
 def build_comparator(directory=BUILD, comparator=COMPARATOR):
     if not Path(comparator).exists():
         raise SimulationError(f"{comparator} does not exist, so the comparator delay table was not run")
-    for name in ("comparator_delay.csv", "comparator_tau.csv"):
+    for name in ("comparator_delay.csv", "comparator_tau.csv", "comparator_latch.csv", "comparator_misses.txt"):
         (Path(directory) / name).unlink(missing_ok=True)
+    text = Path(comparator).read_text()
+    variants = latch_jobs(text)
 
-    jobs = [(corner, sign * size) for corner in COMPARATOR_CORNERS for size in INPUTS_LSB for sign in (1, -1)]
+    jobs = {}
+    for corner in COMPARATOR_CORNERS:
+        for (device, length), variant in variants.items():
+            sizes = INPUTS_LSB if device == "design" else LATCH_INPUTS_LSB
+            name = f"comparator_{corner}_{device}{'' if device == 'design' else f'_{length:g}'}"
+            # a swept length may lift both outputs; its delay is still the first output's
+            jobs[(corner, device, length)] = (corner, signed(sizes), directory, name, variant, device != "design")
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {job: pool.submit(comparator_run, *job, directory, comparator) for job in jobs}
-        delays = {job: future.result() for job, future in futures.items()}
+        futures = {key: pool.submit(comparator_run, *job) for key, job in jobs.items()}
+        results = {key: future.result() for key, future in futures.items()}
+    delays = {key: result[0] for key, result in results.items()}
+    misses = [miss for key in jobs for miss in results[key][1]]
+    (Path(directory) / "comparator_misses.txt").write_text("".join(f"{miss}\n" for miss in misses))
 
     delay_table = {column: [] for column in DELAY_COLUMNS}
     tau_table = {column: [] for column in TAU_COLUMNS}
+    latch_table = {column: [] for column in LATCH_COLUMNS}
     for corner in COMPARATOR_CORNERS:
+        design = delays[(corner, "design", 0.0)]
         worst = []
         for size in INPUTS_LSB:
             delay_table["corner"].append(corner)
             delay_table["input_lsb"].append(size)
-            delay_table["delay_positive_s"].append(delays[corner, size])
-            delay_table["delay_negative_s"].append(delays[corner, -size])
-            worst.append(slowest([("positive", delays[corner, size]), ("negative", delays[corner, -size])])[1])
+            delay_table["delay_positive_s"].append(design[size])
+            delay_table["delay_negative_s"].append(design[-size])
+            worst.append(slowest([("positive", design[size]), ("negative", design[-size])])[1])
 
-        # fit the small inputs only, because at 4 and 16 LSB the input pair leaves its linear range
+        # fit the small inputs only, because at 4 LSB the input pair leaves its linear range
         small = [i for i, size in enumerate(INPUTS_LSB) if size <= FIT_LIMIT_LSB]
         tau, intercept = regeneration_fit([INPUTS_LSB[i] * LSB for i in small], [worst[i] for i in small])
         tau_table["corner"].append(corner)
         tau_table["tau_s"].append(tau)
         tau_table["intercept_s"].append(intercept)
 
+        for device in ("nmos", "pmos"):
+            design_length = latch_length(text, device)
+            for length in LATCH_LENGTHS + ((design_length,) if design_length not in LATCH_LENGTHS else ()):
+                key = (corner, "design", 0.0) if math.isclose(length, design_length) else (corner, device, length)
+                for size in LATCH_INPUTS_LSB:
+                    latch_table["corner"].append(corner)
+                    latch_table["device"].append(device)
+                    latch_table["length_um"].append(length)
+                    latch_table["input_lsb"].append(size)
+                    latch_table["delay_positive_s"].append(delays[key][size])
+                    latch_table["delay_negative_s"].append(delays[key][-size])
+
     write_table(Path(directory) / "comparator_delay.csv", DELAY_COLUMNS, delay_table)
     write_table(Path(directory) / "comparator_tau.csv", TAU_COLUMNS, tau_table)
-    return delay_table, tau_table
+    write_table(Path(directory) / "comparator_latch.csv", LATCH_COLUMNS, latch_table)
+    return delay_table, tau_table, latch_table
+
+
+# comparator offset
+
+MISMATCH_V_M = {"sg13_lv_nmos": 3.9e-9, "sg13_lv_pmos": 2.2e-9}
+
+# input-referred volts for one volt of threshold shift in one latch device, measured on the
+# schematic by a 10 mV source in series with the gate of xlatchnp and then xlatchpp and a
+# bisection of the comparator's threshold with the trim dac removed, first decision at -4 LSB
+LATCH_REFERRAL = {
+    "typical": {"sg13_lv_nmos": 0.337, "sg13_lv_pmos": 0.115},
+    "slow_hot": {"sg13_lv_nmos": 0.482, "sg13_lv_pmos": 0.151},
+    "slow_cold": {"sg13_lv_nmos": 0.311, "sg13_lv_pmos": 0.050},
+    "fast_cold": {"sg13_lv_nmos": 0.258, "sg13_lv_pmos": 0.113},
+    "fast_hot": {"sg13_lv_nmos": 0.380, "sg13_lv_pmos": 0.240},
+}
+
+
+def device_area(line):
+    size = {}
+    for key in ("w", "l"):
+        found = re.search(rf"(?<=\s){key}=([0-9.]+(?:e[+-]?[0-9]+)?)(u|n)?(?=\s|$)", line, re.IGNORECASE)
+        if found is None:
+            raise TableError(f"{line.split()[0]}: no {key}")
+        size[key] = float(found.group(1)) * {"u": 1e-6, "n": 1e-9, None: 1.0}[found.group(2) and found.group(2).lower()]
+    multiplier = re.search(r"(?<=\s)m=([0-9]+)(?=\s|$)", line)
+    area = size["w"] * size["l"] * (int(multiplier.group(1)) if multiplier else 1)
+    if not area > 0:
+        raise TableError(f"{line.split()[0]}: zero gate area")
+    return area
+
+
+def offset_sigma(netlist, corner):
+    # input-referred offset sigma of the input pair and the latch together: each device's
+    # threshold sigma is its coefficient over the root of its gate area, and a latch device
+    # counts through its referral factor
+    if corner not in LATCH_REFERRAL:
+        raise TableError(f"no latch referral for corner {corner!r}")
+    variance, found = 0.0, {"input": 0, "sg13_lv_nmos": 0, "sg13_lv_pmos": 0}
+    for line in netlist.splitlines():
+        fields = line.split()
+        if len(fields) < 6 or not fields[0].lower().startswith("x"):
+            continue
+        model = fields[5]
+        if model not in MISMATCH_V_M:
+            continue
+        sigma = MISMATCH_V_M[model] / math.sqrt(device_area(line))
+        if fields[2] in ("inp", "inn"):
+            variance += sigma ** 2
+            found["input"] += 1
+        elif fields[0].lower().startswith(LATCH_PREFIX):
+            variance += (LATCH_REFERRAL[corner][model] * sigma) ** 2
+            found[model] += 1
+    if found != {"input": 2, "sg13_lv_nmos": 2, "sg13_lv_pmos": 2}:
+        raise TableError(f"found {found['input']} input, {found['sg13_lv_nmos']} latch nmos and "
+                         f"{found['sg13_lv_pmos']} latch pmos devices, expected two of each")
+    return math.sqrt(variance)
+
+
+def bisection_threshold(levels, decisions):
+    # levels tried by a bisection, with 1 where dp fired; the threshold is halfway between
+    # the highest level decided 0 and the lowest decided 1, which must lie above it
+    levels = [float(level) for level in levels]
+    if len(levels) != len(decisions) or len(levels) < 2:
+        raise TableError("a bisection needs at least two levels with one decision each")
+    if any(decision not in (0, 1) for decision in decisions):
+        raise TableError("decisions must be 0 or 1")
+    low = [level for level, decision in zip(levels, decisions) if decision == 0]
+    high = [level for level, decision in zip(levels, decisions) if decision == 1]
+    if not low or not high:
+        raise TableError("the bisection never brackets its threshold")
+    if max(low) >= min(high):
+        raise TableError(f"level {max(low):+.6g} decided 0 above level {min(high):+.6g} decided 1")
+    return (max(low) + min(high)) / 2
 
 
 # summary
@@ -443,7 +654,9 @@ def summary_lines(directory=BUILD):
             lines.append(f"{corner:<11}{device:<8}{cells}")
 
     lines += ["", "Comparator delay in ps from ck rising to dp or dn at vdd/2, slower of both input signs,",
-              "schematic:", ""]
+              "schematic, with the trim dac at code 32, the ready cell, dac bit 1's first stages, a capture",
+              "gate and 5 fF of wire on the outputs, ck from a kit inv_8, 480 fF top plates sampled at 0.7 V,",
+              "and a first decision on the opposite input 1.5 ns before:", ""]
     delay_path = Path(directory) / "comparator_delay.csv"
     tau_path = Path(directory) / "comparator_tau.csv"
     if not (delay_path.exists() and tau_path.exists()):
@@ -466,7 +679,41 @@ def summary_lines(directory=BUILD):
         lines.append(f"{corner:<11}{cells}{tau * 1e12:>8.1f}")
     lines.append("")
     lines.append(f"tau in ps is fitted from delay against ln(1/Vin) over inputs up to {FIT_LIMIT_LSB:g} LSB.")
-    return lines
+
+    latch_path = Path(directory) / "comparator_latch.csv"
+    if not latch_path.exists():
+        return lines
+    latch = read_table(latch_path, LATCH_COLUMNS, text_columns=("corner", "device"))
+    lines += ["", "Comparator delay in ps against the length of one latch pair, the other at its design length,",
+              "slower of both input signs:", ""]
+    corners = list(dict.fromkeys(latch["corner"]))
+    lines.append(f"{'pair':<6}{'L um':>6}{'LSB':>6}" + "".join(f"{corner:>11}" for corner in corners))
+    keys = sorted({(device, float(length), float(size)) for device, length, size
+                   in zip(latch["device"], latch["length_um"], latch["input_lsb"])})
+    for device, length, size in keys:
+        cells = ""
+        for corner in corners:
+            row = [i for i, name in enumerate(latch["corner"]) if name == corner and latch["device"][i] == device
+                   and math.isclose(latch["length_um"][i], length) and math.isclose(latch["input_lsb"][i], size)]
+            if len(row) != 1:
+                raise TableError(f"{latch_path} has {len(row)} rows for {corner} {device} {length} um {size} LSB")
+            cells += f"{max(latch['delay_positive_s'][row[0]], latch['delay_negative_s'][row[0]]) * 1e12:>11.1f}"
+        lines.append(f"{device:<6}{length:>6g}{size:>6g}{cells}")
+    lines.append("")
+    for device in ("nmos", "pmos"):
+        for size in LATCH_INPUTS_LSB:
+            length, delay = latch_choice(latch, device, size)
+            lines.append(f"shortest worst delay at {size:g} LSB with the {device} latch pair: "
+                         f"L = {length:g} um, {delay * 1e12:.1f} ps")
+    return lines + miss_lines(directory)
+
+
+def miss_lines(directory=BUILD):
+    path = Path(directory) / "comparator_misses.txt"
+    misses = [line for line in path.read_text().splitlines() if line.strip()] if path.exists() else []
+    if not misses:
+        return []
+    return ["", "Wrong decisions, kept above with the time of the output that fired:"] + misses
 
 
 def write_summary(directory=BUILD):

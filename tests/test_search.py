@@ -1,5 +1,7 @@
 import math
 
+import numpy as np
+
 import pytest
 
 from spenra import search
@@ -187,3 +189,91 @@ def test_brackets_same_input_two_codes():
 def test_brackets_unbracketed_width():
     with pytest.raises(ValueError):
         search.Brackets([47], 1.5).width(47)
+
+
+# threshold bracketing for the conversion bench
+
+def step_at(threshold, k=48):
+    # codes k - 1 and k either side of the threshold, in LSB
+    calls = []
+
+    def convert(level):
+        calls.append(level)
+        return k if level >= threshold else k - 1
+    return convert, calls
+
+
+def test_bracket_finds_shifted_threshold_within_resolution():
+    convert, calls = step_at(16.23)
+    found = search.bracket_threshold(convert, 48, 16.0, 0.5, 0.02, 0.1)
+    assert found == pytest.approx(16.23, abs=0.01)
+    assert calls[-2] == pytest.approx(found - 0.1) and calls[-1] == pytest.approx(found + 0.1)
+    assert len(calls) == 6 + 2
+
+
+def test_bracket_follows_threshold_outside_first_window_both_ways():
+    for at in (15.3, 16.8):
+        convert, _ = step_at(at)
+        assert search.bracket_threshold(convert, 48, 16.0, 0.5, 0.02, 0.1) == pytest.approx(at, abs=0.01)
+
+
+def test_bracket_gives_up_after_its_attempts():
+    convert, _ = step_at(19.0)
+    with pytest.raises(ValueError, match="not found"):
+        search.bracket_threshold(convert, 48, 16.0, 0.5, 0.02, 0.1, attempts=2)
+
+
+def test_bracket_rejects_pair_on_the_wrong_sides():
+    def backwards(level):
+        return 48 if level < 16.0 else 47
+    with pytest.raises(ValueError, match="transition 48"):
+        search.bracket_threshold(backwards, 48, 16.0, 0.5, 0.02, 0.1)
+
+
+# offset readout
+
+def read_all(thresholds, readout, limit=60, flip=None):
+    conversions = 0
+    while (level := readout.next_level()) is not None:
+        conversions += 1
+        assert conversions <= limit
+        bits = [int(level > at) for at in thresholds]
+        if flip is not None and abs(level - thresholds[flip]) < 0.02:
+            bits[flip] ^= 1
+        readout.add(level, bits)
+    return conversions
+
+
+def test_readout_finds_every_threshold_within_resolution():
+    thresholds = [0.013, -0.121, 0.087, 0.142, -0.034, -0.201]
+    readout = search.Readout(6, 0.3, 0.01, 1.5)
+    conversions = read_all(thresholds, readout)
+    assert readout.thresholds() == pytest.approx(thresholds, abs=0.006)
+    assert conversions < 6 * 6
+
+
+def test_readout_follows_a_threshold_outside_its_window_both_ways():
+    for outside in (0.74, -0.66):
+        readout = search.Readout(2, 0.3, 0.01, 1.5)
+        read_all([0.05, outside], readout)
+        assert readout.thresholds()[1] == pytest.approx(outside, abs=0.006)
+
+
+def test_readout_fails_beyond_its_reach():
+    readout = search.Readout(1, 0.3, 0.01, 1.0)
+    with pytest.raises(ValueError, match="above"):
+        read_all([1.4], readout)
+
+
+def test_readout_closes_a_noisy_comparator_at_its_middle():
+    readout = search.Readout(2, 0.3, 0.01, 1.5)
+    read_all([0.1, -0.05], readout, flip=1)
+    assert readout.thresholds()[1] == pytest.approx(-0.05, abs=0.03)
+
+
+def test_readout_rejects_garbled_decisions():
+    readout = search.Readout(3, 0.3, 0.01, 1.5)
+    with pytest.raises(ValueError):
+        readout.add(0.0, [1, 0])
+    with pytest.raises(ValueError):
+        readout.add(0.0, [1, 0, 2])

@@ -207,16 +207,42 @@ def edge(time, moment, supply=1.2, width=30e-12):
     return supply * numpy.clip((time - moment) / width + 0.5, 0, 1)
 
 
-def test_decision_picks_first_output():
+def test_decision_picks_the_output_that_fires():
     time = numpy.linspace(0, 1e-9, 1001)
     clock = edge(time, 100e-12)
-    first, second = edge(time, 300e-12), edge(time, 450e-12)
-    winner, delay = tables.decision(time, clock, first, second, 1.2)
+    fired, low = edge(time, 300e-12), numpy.zeros(time.shape)
+    winner, delay = tables.decision(time, clock, fired, low, 1.2)
     assert winner == "dp"
     assert delay == pytest.approx(200e-12, abs=1e-13)
-    winner, delay = tables.decision(time, clock, second, first, 1.2)
+    winner, delay = tables.decision(time, clock, low, fired, 1.2)
     assert winner == "dn"
     assert delay == pytest.approx(200e-12, abs=1e-13)
+
+
+def test_decision_times_from_last_clock_edge():
+    time = numpy.linspace(0, 4e-9, 4001)
+    clock = edge(time, 0.2e-9) - edge(time, 1.0e-9) + edge(time, 2.5e-9)
+    # the first decision fires dn, the measured one dp 0.3 ns after the second edge
+    dn = edge(time, 0.5e-9) - edge(time, 1.1e-9)
+    dp = edge(time, 2.8e-9)
+    winner, delay = tables.decision(time, clock, dp, dn, 1.2)
+    assert winner == "dp"
+    assert delay == pytest.approx(300e-12, abs=1e-12)
+    winner, delay = tables.decision(time, clock, dn, dp, 1.2)
+    assert winner == "dn"
+    assert delay == pytest.approx(300e-12, abs=1e-12)
+
+
+def test_decision_rejects_both_outputs():
+    time = numpy.linspace(0, 1e-9, 1001)
+    clock = edge(time, 100e-12)
+    with pytest.raises(tables.SimulationError):
+        tables.decision(time, clock, edge(time, 300e-12), edge(time, 600e-12), 1.2)
+    # a swept variant may lift both, and then the first output gives the delay, in both orders
+    assert tables.decision(time, clock, edge(time, 300e-12), edge(time, 600e-12), 1.2, allow_both=True) \
+        == ("dp", pytest.approx(200e-12, abs=1e-13))
+    assert tables.decision(time, clock, edge(time, 600e-12), edge(time, 300e-12), 1.2, allow_both=True) \
+        == ("dn", pytest.approx(200e-12, abs=1e-13))
 
 
 def test_decision_fails_without_clean_edges():
@@ -275,3 +301,153 @@ def test_nmos_sweep_at_typical(tmp_path):
     point = tables.interpolate(sweep, 10.0)
     assert 0.5 < point["vgs_v"] < 0.75
     assert 5e-6 < point["id_per_um_a"] < 50e-6
+
+
+# latch length sweep
+
+COMPARATOR_TEXT = """.subckt comparator vdd vss ck inp inn dp dn dpb dnb xp xn
+xtail tail ck vss vss sg13_lv_nmos w=7u l=0.13u ng=1 as=2.1p ad=2.1p ps=14.6u pd=14.6u
+xinputp xp inp tail vss sg13_lv_nmos w=16u l=0.16u ng=1 as=4.8p ad=4.8p ps=32.6u pd=32.6u
+xinputn xn inn tail vss sg13_lv_nmos w=16u l=0.16u ng=1 as=4.8p ad=4.8p ps=32.6u pd=32.6u
+xlatchnp latchp latchn xp vss sg13_lv_nmos w=4u l=0.2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xlatchnn latchn latchp xn vss sg13_lv_nmos w=4u l=0.2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xlatchpp latchp latchn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xlatchpn latchn latchp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xresetp latchp ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+.ends
+"""
+
+
+def test_latch_variant_changes_one_pair():
+    text = tables.latch_variant(COMPARATOR_TEXT, "nmos", 0.3)
+    assert tables.latch_length(text, "nmos") == pytest.approx(0.3)
+    assert tables.latch_length(text, "pmos") == pytest.approx(0.13)
+    assert "xinputp xp inp tail vss sg13_lv_nmos w=16u l=0.16u" in text
+    assert "xlatchnp latchp latchn xp vss sg13_lv_nmos w=4u l=0.3u " in text
+    text = tables.latch_variant(COMPARATOR_TEXT, "pmos", 0.2)
+    assert tables.latch_length(text, "pmos") == pytest.approx(0.2)
+    assert tables.latch_length(text, "nmos") == pytest.approx(0.2)
+
+
+def test_latch_variant_needs_both_devices():
+    text = "\n".join(line for line in COMPARATOR_TEXT.splitlines() if not line.startswith("xlatchnn"))
+    with pytest.raises(tables.TableError):
+        tables.latch_variant(text, "nmos", 0.3)
+    with pytest.raises(tables.TableError):
+        tables.latch_length(text.replace("xlatchpn latchn latchp vdd vdd sg13_lv_pmos w=1u l=0.13u",
+                                         "xlatchpn latchn latchp vdd vdd sg13_lv_pmos w=1u l=0.2u"), "pmos")
+
+
+def test_latch_jobs_skip_design_length():
+    jobs = tables.latch_jobs(COMPARATOR_TEXT)
+    assert ("design", 0.0) in jobs
+    assert ("nmos", 0.2) not in jobs and ("pmos", 0.13) not in jobs
+    assert {key for key in jobs if key[0] != "design"} == {("nmos", 0.13), ("nmos", 0.3), ("pmos", 0.2), ("pmos", 0.3)}
+
+
+def latch_rows(order):
+    rows = [("typical", "nmos", 0.13, 0.1, 200e-12, 210e-12),
+            ("slow_cold", "nmos", 0.13, 0.1, 480e-12, 470e-12),
+            ("typical", "nmos", 0.2, 0.1, 190e-12, 180e-12),
+            ("slow_cold", "nmos", 0.2, 0.1, 400e-12, 430e-12),
+            ("slow_cold", "nmos", 0.3, 0.1, 420e-12, 425e-12),
+            ("slow_cold", "pmos", 0.3, 0.1, 300e-12, 300e-12),
+            ("slow_cold", "nmos", 0.2, 1.0, 100e-12, 100e-12)]
+    rows = rows if order else rows[::-1]
+    return {column: [row[i] for row in rows] for i, column in enumerate(tables.LATCH_COLUMNS)}
+
+
+@pytest.mark.parametrize("order", [True, False])
+def test_latch_choice_takes_shortest_worst(order):
+    length, delay = tables.latch_choice(latch_rows(order), "nmos", 0.1)
+    assert length == pytest.approx(0.3)
+    assert delay == pytest.approx(425e-12)
+    length, delay = tables.latch_choice(latch_rows(order), "pmos", 0.1)
+    assert (length, delay) == (pytest.approx(0.3), pytest.approx(300e-12))
+
+
+@pytest.mark.parametrize("order", [True, False])
+def test_latch_choice_tie_goes_to_shorter(order):
+    rows = [("slow_cold", "nmos", 0.3, 0.1, 400e-12, 300e-12), ("slow_cold", "nmos", 0.2, 0.1, 300e-12, 400e-12)]
+    rows = rows if order else rows[::-1]
+    table = {column: [row[i] for row in rows] for i, column in enumerate(tables.LATCH_COLUMNS)}
+    assert tables.latch_choice(table, "nmos", 0.1)[0] == pytest.approx(0.2)
+
+
+def test_latch_choice_without_rows_fails():
+    with pytest.raises(tables.TableError):
+        tables.latch_choice(latch_rows(True), "pmos", 1.0)
+
+
+def test_latch_table_round_trip(tmp_path):
+    path = tmp_path / "latch.csv"
+    tables.write_table(path, tables.LATCH_COLUMNS, latch_rows(True))
+    table = tables.read_table(path, tables.LATCH_COLUMNS, text_columns=("corner", "device"))
+    assert table["device"][0] == "nmos"
+    assert table["delay_negative_s"][1] == pytest.approx(470e-12)
+    path.write_text(",".join(tables.LATCH_COLUMNS) + "\nslow_cold,nmos,0.2,0.1,4e-10\n")
+    with pytest.raises(tables.TableError):
+        tables.read_table(path, tables.LATCH_COLUMNS, text_columns=("corner", "device"))
+
+
+# comparator offset
+
+def test_offset_sigma_known_answer():
+    referral = tables.LATCH_REFERRAL["typical"]
+    pair = 3.9e-9 / math.sqrt(16e-6 * 0.16e-6)
+    nmos = 3.9e-9 / math.sqrt(4e-6 * 0.2e-6) * referral["sg13_lv_nmos"]
+    pmos = 2.2e-9 / math.sqrt(1e-6 * 0.13e-6) * referral["sg13_lv_pmos"]
+    expected = math.sqrt(2 * pair ** 2 + 2 * nmos ** 2 + 2 * pmos ** 2)
+    assert tables.offset_sigma(COMPARATOR_TEXT, "typical") == pytest.approx(expected, rel=1e-9)
+    # the pair alone is sqrt(2) 3.9 mV um over the root of its area, about 3.4 mV here
+    assert 3.4e-3 < tables.offset_sigma(COMPARATOR_TEXT, "typical") < 4.6e-3
+
+
+def test_offset_sigma_counts_multiplier():
+    doubled = COMPARATOR_TEXT.replace("w=16u l=0.16u ng=1 as=4.8p ad=4.8p ps=32.6u pd=32.6u",
+                                      "w=8u l=0.16u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u m=2")
+    assert tables.offset_sigma(doubled, "slow_cold") == pytest.approx(
+        tables.offset_sigma(COMPARATOR_TEXT, "slow_cold"), rel=1e-9)
+
+
+def test_offset_sigma_rejects_garbled_netlist():
+    with pytest.raises(tables.TableError):
+        tables.offset_sigma(COMPARATOR_TEXT.replace("xinputn xn inn", "xinputn xn inm"), "typical")
+    with pytest.raises(tables.TableError):
+        tables.offset_sigma(COMPARATOR_TEXT.replace("w=4u l=0.2u", "w=4u"), "typical")
+    with pytest.raises(tables.TableError):
+        tables.offset_sigma(COMPARATOR_TEXT, "nokit_corner")
+
+
+# bisection
+
+@pytest.mark.parametrize("order", [True, False])
+def test_bisection_threshold_known_answer(order):
+    levels = [0.0, -2e-3, -1e-3, -1.5e-3, -1.25e-3]
+    decisions = [1, 0, 1, 0, 1]
+    pairs = list(zip(levels, decisions))
+    pairs = pairs if order else pairs[::-1]
+    threshold = tables.bisection_threshold([level for level, _ in pairs], [decision for _, decision in pairs])
+    assert threshold == pytest.approx(-1.375e-3, abs=1e-12)
+
+
+@pytest.mark.parametrize("levels, decisions", [
+    ([0.0, 1e-3], [1, 1]),
+    ([0.0, 1e-3], [0, 0]),
+    ([0.0, 1e-3, 2e-3], [0, 1, 0]),
+    ([0.0, 1e-3], [1, 0]),
+    ([0.0], [1]),
+    ([0.0, 1e-3], [0, 2]),
+    ([0.0, 1e-3], [0]),
+])
+def test_bisection_threshold_rejects_bad_runs(levels, decisions):
+    with pytest.raises(tables.TableError):
+        tables.bisection_threshold(levels, decisions)
+
+
+def test_miss_lines_list_wrong_decisions(tmp_path):
+    assert tables.miss_lines(tmp_path) == []
+    (tmp_path / "comparator_misses.txt").write_text("a: dp fired for an input of -0.1 LSB\n\n")
+    lines = tables.miss_lines(tmp_path)
+    assert lines[-1] == "a: dp fired for an input of -0.1 LSB"
+    assert len(lines) == 3

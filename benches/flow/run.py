@@ -3,6 +3,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 WORK = os.path.join(ROOT, "build", "flow")
@@ -53,7 +54,11 @@ def run_flow():
         shutil.rmtree(os.path.join(WORK, folder, DESIGN), ignore_errors=True)
     os.makedirs(WORK, exist_ok=True)
 
-    environment = dict(os.environ, TMPDIR="/tmp")
+    # yosys-abc hangs under a long TMPDIR, so the flow gets a short folder of its own
+    temporary = tempfile.mkdtemp(prefix="flow", dir=tempfile.gettempdir())
+    if len(temporary) > 40:
+        raise RuntimeError(f"temporary folder {temporary} is too long for yosys-abc; set TMPDIR shorter")
+    environment = dict(os.environ, TMPDIR=temporary)
     command = [
         "make", "-C", os.environ["FLOW_HOME"],
         "DESIGN_CONFIG=" + os.path.join(ROOT, "benches", "flow", "config.mk"),
@@ -63,6 +68,7 @@ def run_flow():
     log_path = os.path.join(WORK, "flow.log")
     with open(log_path, "w") as log:
         result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, env=environment)
+    shutil.rmtree(temporary, ignore_errors=True)
     if result.returncode != 0:
         sys.stderr.write("".join(read(log_path).splitlines(keepends=True)[-30:]))
         raise RuntimeError(f"flow exited with {result.returncode}, log in {log_path}")

@@ -21,44 +21,48 @@ common mode.
  pd --> pd gate, bias, sequencer reset         dout --> [sequencer] --> trim[35:0], cal, hold, valid
 ```
 
-This is the first-cut circuit. It converts at the typical corner, and every row of
-the specification has its bench. The corners, the mismatch run, the model, the layout
-of the slice and the planted faults are not done yet, and each of them stands in
-signoff/pending with its reason.
+This is the second cut of the circuit. The chain was rebuilt for the slow_cold
+budget: comparator 1 fires from the switch gates once the samplers (or, in
+calibration, the shorting switches) are off, each ready cell is a double
+pass-transistor XNOR on the comparator's buffered outputs with an RS reset and its own
+clock driver, the DAC's predrivers have a fan-out of about four with hold gating on
+shared rails, the DAC rests while the samplers track, and the code register reads
+each comparator against a deadline. The converter meets its spare, wake time and
+first-code error at typical. At slow_cold the chain is still up to 0.3 ns longer than
+the window, the sampler misses its time constant at the slow corners and its
+stress limit at fast_cold, and one conversion of the whole converter costs about 30
+CPU seconds, so the wake, offset and codewidth benches do not finish inside a
+bench's time. signoff/pending lists every open row and part with its reason.
 
 ## Results
 
-Figures come from the schematic netlists (the slice is not drawn yet). The whole run
-is `.ci/run` in a fresh clone of commit 2c718eb, whose `signoff run
-signoff/spenra.toml` ran every bench at every corner; the circuits have not changed
-since.
+Figures come from the schematic netlists (the slice is not drawn yet), from single
+benches run with `signoff sim` on the circuits of this revision.
 
 | Row | Limit | Figure | Corner | Run | Status |
 |---|---|---|---|---|---|
-| conversion_spare | at least 0.4 ns | 0.32 ns typical, 1.15 and 1.39 ns fast; no conversion finishes at the slow corners | all | whole run | open |
-| wake_time | at most 600 ns | 237 to 272 ns | all | whole run | met |
-| wake_stretch | at most 300 ns | 272 ns at the fast corners | all | whole run | met |
-| function_corners | at most 1 LSB | 0 to 1 LSB at typical and fast, 4 and 6 LSB at slow_hot and slow_cold | all | whole run | open |
-| function_typical | at most 1.0 LSB | 0.66 LSB | typical | whole run | met |
-| power | at most 2.0 mW | 0.76 mW | typical | whole run | met |
-| powerdown_current | at most 3 uA | 3.49 uA | fast_hot | whole run | open |
-| residual_offset | at most 0.15 LSB | 0.16 LSB in the one fast_cold sample whose six thresholds fell inside the ramp; no slow_hot sample read | slow_hot, fast_cold | whole run | open |
-| code_width_mid | 0.5 to 1.5 LSB | 1.02 LSB typical, 0.98 to 1.00 fast, not measured slow | all | whole run | open |
-| code_width_low | 0.5 to 1.5 LSB | 1.84 LSB typical, 2.02 and 2.42 fast | all | whole run | open |
-| code_width_high | 0.5 to 1.5 LSB | 0.41 LSB typical, 0.27 and 0.00 fast | all | whole run | open |
-| model_agreement | at most 0.15 LSB | model not built | all | none | open |
-| dnl, missing_codes, sndr | 0.5 LSB, 0, 33 dB | model not built | all | none | open |
-| logic_bench, logic_reset | 0 | 0 and 0 | one | whole run | met |
-| flow_setup_slack, flow_hold_slack | at least 0 ns | 0.417 and 0.065 ns | slow, fast | whole run | met |
-| flow_violations | 0 | 0 | one | whole run | met |
+| conversion_spare | at least 0.4 ns | 1.19 ns | typical | conversion bench at typical | met there |
+| conversion_spare | at least 0.4 ns | negative: the sixth decision misses the capture | slow_cold | scratch run of five conversions | open |
+| wake_time | at most 600 ns | 237 ns | typical | wake bench at typical | met there |
+| function_corners | at most 1 LSB | 1 LSB, trims all at 31 after the search | typical | wake bench at typical | met there |
+| function_typical | at most 1.0 LSB | 0.55 LSB | typical | sine bench | met |
+| power | at most 2.0 mW | 1.45 mW | typical | sine bench | met |
+| powerdown_current | at most 3 uA | 10.9 uA, sum of the blocks | fast_hot | leakage bench | open |
+| residual_offset, code widths | | not measured, the benches do not finish in 20 minutes | | | open |
+| dnl, missing_codes, sndr, model_agreement | | model not built | | | open |
 
-The project's own rows hold the plan's block budgets. The sampler meets its 100 ps
-time constant and 48 dB SFDR at typical and the fast corners but not its time constant
-at the slow corners, and its devices reach 1.44 V at fast_cold against 1.32 V. The
-trim step meets 0.055 to 0.12 LSB at typical and the slow corners (0.079 LSB at
-typical) and is flat or lost at the fast ones. The code widths were measured with
-every trim at code 32, and the codewidth bench prints a gain of 0.99 at typical.
-signoff/pending lists every open row with its figure and reason.
+The project's own rows hold the plan's block budgets. The trim step is 0.074 to 0.120
+LSB and the range 8.9 to 15.3 sigmas over the five corners
+(doc/trim_and_codewidth.rst). The bias passes 9.83 to 10.24 uA through its path and
+settles to within 1 % at 40 ns at every corner but slow_hot (3.46 %). The capture
+block gives the deadline rule's code in all four directed cases at every corner.
+
+At typical the conversion bench's stage table gives a start of 258 ps, decisions of
+215 to 220 ps at 0.1 LSB, ready delays of 250 ps for bit 1 (with its settling replica)
+and 157 to 163 ps for the others, and transition 32 at -0.10 LSB and transitions 48,
+40, 36, 34 and 33 at 15.95, 8.12, 3.95, 1.90 and 0.82 LSB. The top
+plates are still 0.3 to 0.6 LSB from their settled value at the next clock after bit
+1, and their common mode falls from 0.66 V to 0.47 V through a conversion.
 
 ## Sign-off
 
@@ -76,30 +80,30 @@ signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
 | `make tables` | the gm/ID and comparator-delay tables and doc/plots/gmid.png |
 
 The tools are the machine's own: ngspice 45 with the kit's OSDI models, Icarus
-Verilog 13 in /usr/local (ngspice's d_cosim loads its libvvp), OpenROAD-flow-scripts
-in $FLOW_HOME and the kit in $PDK_ROOT/ihp-sg13g2. `.ci/run` installs pytest, numpy
-and matplotlib from PyPI and calls `make check`.
+Verilog (benches/icarus.py finds the one whose version matches the libvvp that
+ngspice's d_cosim loads, and the Makefile fails clearly without it),
+OpenROAD-flow-scripts in $FLOW_HOME and the kit in $PDK_ROOT/ihp-sg13g2. `.ci/run`
+installs pytest, numpy and matplotlib from PyPI and calls `make check`.
 
 ## Benches
 
-CPU time of one run, from the runs named above.
+CPU time of one run, from the single runs named above.
 
 | Bench | Deck or script | Corners | CPU a run |
 |---|---|---|---|
-| conversion | benches/conversion.sp, 14 conversions and a dummy | all | 2.2 min at typical |
-| sine | benches/sine.sp, 40 conversions of a -0.5 dBFS 95 MHz sine | typical | 5.8 min |
-| wake | benches/wake.sp with the sequencer in Icarus, 400 ns | all | 20 to 27 min |
-| offset | benches/offset.sp with the sequencer, search then a 21-step ramp, 454 ns | slow_hot, fast_cold, 6 samples | 20 to 25 min |
-| powerdown | benches/powerdown.sp, clock running then held | fast_hot | 1.0 min |
-| codewidth | benches/codewidth.py, bisection of six transitions in 8 ngspice runs | all | 5.9 min at typical |
-| sampler | benches/sampler.sp, one side with its top-plate load | all | 1.2 to 1.4 min |
-| trim | benches/trim.sp, one comparator with its trim DAC at four codes | all | 3.4 to 4.2 min |
-| logic | benches/logic/run.py, Icarus | one | 0.5 s |
-| flow | benches/flow/run.py, ORFS on sg13g2_stdcell | one | 2.4 min on 2 cores |
+| conversion | benches/conversion.py, a threshold search of 44 conversions at a 50 ps step, then 14 timed conversions at 10 ps | all | 25.9 min at typical |
+| wake | benches/wake.py with the sequencer in Icarus, until eight valid codes | all | 23.0 min at typical (55 conversions) |
+| sine | benches/sine.sp, 40 conversions of a -0.5 dBFS 95 MHz sine | typical | 14.9 min |
+| offset | benches/offset.py with the sequencer, search then an adaptive readout | slow_hot, fast_cold, 6 samples | over its 20 minutes |
+| codewidth | benches/codewidth.py, trim search then bisection of six transitions | all | over its 20 minutes |
+| trim | benches/trim.sp, one comparator with its trim DAC at four codes | all | 1 to 2 min |
+| capture, ready, dac, comparator, start, sampler, bias, leakage | block benches | all | 1 to 5 min |
+| logic, flow | Icarus, and ORFS on sg13g2_stdcell | one | under 3 min |
 
-The wake and offset runs were timed with eight runs sharing the machine. The whole
-`.ci/run` took 54 minutes of wall time and 373 CPU minutes on eight cores, far above
-the 30 minutes that CI aims at, because of the 12 offset runs and 5 wake runs.
+A conversion of the whole converter costs about 30 CPU seconds at a 50 ps step, about
+twice the first cut's, because the trim DACs, the kit flops of the capture block and
+the wider devices add up to about 1900 transistors. The wake, offset and codewidth
+runs are therefore far above the 20 CPU minutes that a run may take.
 
 ## Documents
 
