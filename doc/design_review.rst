@@ -304,7 +304,7 @@ in the README and the block benches.
      - Built. The power-down row is open at 10.9 uA (leakage bench).
    * - R7
      - Changed. The unit capacitor is 1.82 um square with no fixed capacitor, and the
-       conversion bench at typical puts every transition within 0.2 LSB of ideal.
+       conversion bench at typical puts every transition within 0.21 LSB of ideal.
    * - R8, C8, D5
      - Open. A conversion costs about 30 CPU seconds, and the wake, offset and
        codewidth runs exceed 20 CPU minutes.
@@ -321,15 +321,17 @@ in the README and the block benches.
    * - S4
      - Built. The conversion bench found all six thresholds at typical.
    * - C1, D1
-     - Open. Met at typical (1.19 ns of spare); at slow_cold the chain is up to
-       0.3 ns longer than the window, mostly in the ready cells.
+     - Open. Met at typical and the fast corners (1.26 to 1.89 ns of spare); at
+       slow_cold the chain is up to 0.3 ns longer than the window, mostly in the ready
+       cells and the start.
    * - C2, D3
      - Built. The start bench shows ck1 after the turn-off at every corner, but the
        start is 0.38 ns (conversion) and 0.48 ns (calibration) at slow_cold.
    * - C3, D2
      - Open. At typical the top plates are 0.3 to 0.6 LSB from settled at ck2.
    * - C4
-     - Met at every corner but slow_hot, where nbias is 3.46 % from final at 40 ns.
+     - Open. The path passes at least 9.83 uA at every corner, but nbias is within 1 %
+       of final at 40 ns only at the fast corners (2.95 % at slow_hot).
    * - C6
      - Built. The ready bench shows that two sagging outputs do not fire the next
        clock. The ready delay is 0.16 to 0.19 ns at slow_cold in the block bench.

@@ -229,8 +229,9 @@ A switch in the source of the boost diode moved its current, so the boost ratio 
 off, and both boost switches went into the drains. Released together, the boost
 diodes let go before the boost PMOS legs, which kept pumping, and nbias overshot by
 3 %, so the legs now stop one inverter earlier. A 40 fF timer ended the boost at
-12.6 ns with nbias 20 % short, and the timer is 75 fF. With it nbias is within 1 % at
-40 ns at every corner but slow_hot (3.46 %), which is open.
+12.6 ns with nbias 20 % short, and the timer is 75 fF. With the final comparator and
+trim sizes the whole run puts nbias within 1 % at 40 ns only at the fast corners, which
+is open.
 
 The sampler lost its boost to the kick capacitor
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

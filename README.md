@@ -28,7 +28,7 @@ pass-transistor XNOR on the comparator's buffered outputs with an RS reset and i
 clock driver, the DAC's predrivers have a fan-out of about four with hold gating on
 shared rails, the DAC rests while the samplers track, and the code register reads
 each comparator against a deadline. The converter meets its spare, wake time and
-first-code error at typical. At slow_cold the chain is still up to 0.3 ns longer than
+first-code error at typical and at the fast corners. At slow_cold the chain is still up to 0.3 ns longer than
 the window, the sampler misses its time constant at the slow corners and its
 stress limit at fast_cold, and one conversion of the whole converter costs about 30
 CPU seconds, so the wake, offset and codewidth benches do not finish inside a
@@ -36,33 +36,52 @@ bench's time. signoff/pending lists every open row and part with its reason.
 
 ## Results
 
-Figures come from the schematic netlists (the slice is not drawn yet), from single
-benches run with `signoff sim` on the circuits of this revision.
+Figures come from the schematic netlists (the slice is not drawn yet). The whole run
+is `.ci/run` in a fresh clone of commit 930a22a, whose `signoff run
+signoff/spenra.toml` ended SIGNOFF OPEN. The slow_cold stage figures come from a
+scratch run of five conversions on the same circuits, since no conversion bench
+finishes there.
 
 | Row | Limit | Figure | Corner | Run | Status |
 |---|---|---|---|---|---|
-| conversion_spare | at least 0.4 ns | 1.19 ns | typical | conversion bench at typical | met there |
-| conversion_spare | at least 0.4 ns | negative: the sixth decision misses the capture | slow_cold | scratch run of five conversions | open |
-| wake_time | at most 600 ns | 237 ns | typical | wake bench at typical | met there |
-| function_corners | at most 1 LSB | 1 LSB, trims all at 31 after the search | typical | wake bench at typical | met there |
-| function_typical | at most 1.0 LSB | 0.55 LSB | typical | sine bench | met |
-| power | at most 2.0 mW | 1.45 mW | typical | sine bench | met |
-| powerdown_current | at most 3 uA | 10.9 uA, sum of the blocks | fast_hot | leakage bench | open |
-| residual_offset, code widths | | not measured, the benches do not finish in 20 minutes | | | open |
+| conversion_spare | at least 0.4 ns | 1.26 ns typical, 1.85 ns fast_cold, 1.89 ns fast_hot | all | whole run | open |
+| conversion_spare | at least 0.4 ns | the sixth decision up to 0.29 ns after the capture | slow_cold | scratch run | open |
+| wake_time | at most 600 ns | 237 ns typical, 242 ns fast_cold, 237 ns fast_hot | all | whole run | open |
+| function_corners | at most 1 LSB | 1 LSB typical and fast; at both slow corners no valid code within 1 LSB | all | whole run | open |
+| function_typical | at most 1.0 LSB | 0.55 LSB | typical | whole run | met |
+| power | at most 2.0 mW | 1.51 mW | typical | whole run | met |
+| powerdown_current | at most 3 uA | 11.6 uA | fast_hot | whole run | open |
+| residual_offset, code widths | | no figure, the benches do not finish in 20 minutes | | whole run | open |
 | dnl, missing_codes, sndr, model_agreement | | model not built | | | open |
+| logic_bench, logic_reset, flow rows | | 0, 0, 0.417 ns, 0.065 ns, 0 | | whole run | met |
 
-The project's own rows hold the plan's block budgets. The trim step is 0.074 to 0.120
-LSB and the range 8.9 to 15.3 sigmas over the five corners
-(doc/trim_and_codewidth.rst). The bias passes 9.83 to 10.24 uA through its path and
-settles to within 1 % at 40 ns at every corner but slow_hot (3.46 %). The capture
-block gives the deadline rule's code in all four directed cases at every corner.
+The project's own rows hold the plan's block budgets.
+
+| Row | Limit | Figure over the five corners | Status |
+|---|---|---|---|
+| sampler_tau | at most 100 ps | 82.7 to 166.1 ps (110 typical, 156 and 166 slow) | open |
+| sampler_settle | at most 1.0 ns | 0.74 to 1.68 ns | open |
+| sampler_sfdr | at least 48 dB | 44.7 to 49.9 dB | open |
+| sampler_vgs, vgd, vds | at most 1.32 V | 1.52, 1.48 and 1.52 V at fast_cold | open |
+| trim_step | 0.055 to 0.12 LSB | 0.074 to 0.120 LSB | met |
+| trim_range | at least 5 sigma | 8.9 to 15.3 sigma | met |
+| capture_deadlines | 0 cases | 0 | met |
+| bias_path_current | at least 9.8 uA | 9.83 to 10.25 uA | met |
+| bias_settle | at most 1 % | 0.72 % fast, 1.26 % typical, 2.43 % slow_cold, 2.95 % slow_hot | open |
+| bias_power | at most 50 uW | 38 uW | met |
 
 At typical the conversion bench's stage table gives a start of 258 ps, decisions of
-215 to 220 ps at 0.1 LSB, ready delays of 250 ps for bit 1 (with its settling replica)
-and 157 to 163 ps for the others, and transition 32 at -0.10 LSB and transitions 48,
-40, 36, 34 and 33 at 15.95, 8.12, 3.95, 1.90 and 0.82 LSB. The top
-plates are still 0.3 to 0.6 LSB from their settled value at the next clock after bit
-1, and their common mode falls from 0.66 V to 0.47 V through a conversion.
+217 to 219 ps at 0.1 LSB for comparator 1, ready delays of 240 ps for bit 1 (with its
+settling replica) and 144 to 149 ps for the others, transition 32 at -0.09 LSB and
+transitions 48, 40, 36, 34 and 33 at 15.91, 8.11, 3.94, 1.87 and 0.79 LSB. The top
+plates are still 0.5 to 0.6 LSB from their settled value at ck2 near transition 32,
+and their common mode falls from 0.66 V to 0.47 V through a conversion. With the step
+of the timed conversions quartered (10 ps to 2.5 ps) in a scratch run of the bench's
+first conversions at typical, every spare moved by 6 to 9 ps. At slow_cold the scratch
+run gives a start of 0.41 ns, ready delays of 0.39 ns for bit 1 and 0.25 ns for the
+others, and comparator 1 reads -0.2 LSB as a 1.
+
+After a wake the sequencer left every trim at 31 at typical and at the fast corners.
 
 ## Sign-off
 
@@ -87,23 +106,25 @@ installs pytest, numpy and matplotlib from PyPI and calls `make check`.
 
 ## Benches
 
-CPU time of one run, from the single runs named above.
+CPU time of one run, from the whole run above.
 
 | Bench | Deck or script | Corners | CPU a run |
 |---|---|---|---|
-| conversion | benches/conversion.py, a threshold search of 44 conversions at a 50 ps step, then 14 timed conversions at 10 ps | all | 25.9 min at typical |
-| wake | benches/wake.py with the sequencer in Icarus, until eight valid codes | all | 23.0 min at typical (55 conversions) |
+| conversion | benches/conversion.py, a threshold search of 38 to 45 conversions at a 50 ps step, then 14 timed conversions at 10 ps | all | 23.6 to 25.8 min; over its 30 minutes at the slow corners |
+| wake | benches/wake.py with the sequencer in Icarus, until eight valid codes | all | 22.7 to 28.0 min (55 and 56 conversions) |
 | sine | benches/sine.sp, 40 conversions of a -0.5 dBFS 95 MHz sine | typical | 14.9 min |
 | offset | benches/offset.py with the sequencer, search then an adaptive readout | slow_hot, fast_cold, 6 samples | over its 20 minutes |
 | codewidth | benches/codewidth.py, trim search then bisection of six transitions | all | over its 20 minutes |
 | trim | benches/trim.sp, one comparator with its trim DAC at four codes | all | 1 to 2 min |
-| capture, ready, dac, comparator, start, sampler, bias, leakage | block benches | all | 1 to 5 min |
+| sampler, capture, bias, powerdown | block benches | all | 1 to 5 min |
 | logic, flow | Icarus, and ORFS on sg13g2_stdcell | one | under 3 min |
 
-A conversion of the whole converter costs about 30 CPU seconds at a 50 ps step, about
-twice the first cut's, because the trim DACs, the kit flops of the capture block and
-the wider devices add up to about 1900 transistors. The wake, offset and codewidth
-runs are therefore far above the 20 CPU minutes that a run may take.
+The whole `.ci/run` took 90 minutes of wall time and 272 CPU minutes on eight cores,
+most of it in runs that hit their time-outs. A conversion of the whole converter
+costs about 30 CPU seconds at a 50 ps step, about twice the first cut's, because the
+trim DACs, the kit flops of the capture block and the wider devices add up to about
+1900 transistors. The block benches of the comparator, ready cell, DAC, start and
+leakage carry no row, so `signoff run` skips them; `signoff sim` runs them.
 
 ## Documents
 
