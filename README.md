@@ -28,11 +28,11 @@ pass-transistor XNOR on the comparator's buffered outputs with an RS reset and i
 clock driver, the DAC's predrivers have a fan-out of about four with hold gating on
 shared rails, the DAC rests while the samplers track, and the code register reads
 each comparator against a deadline. The converter meets its spare, wake time and
-first-code error at typical and at the fast corners. At slow_cold the chain is still up to 0.3 ns longer than
-the window, the sampler misses its time constant at the slow corners and its
-stress limit at fast_cold, and one conversion of the whole converter costs about 30
-CPU seconds, so the wake, offset and codewidth benches do not finish inside a
-bench's time. signoff/pending lists every open row and part with its reason.
+first-code error at typical and at the fast corners. At slow_cold the chain is still
+up to 0.3 ns longer than the window, the sampler misses its time constant at the slow
+corners and its stress limit at fast_cold, and one conversion of the whole converter
+costs about 30 CPU seconds, so the offset and codewidth benches do not finish inside
+a bench's time. signoff/pending lists every open row and part with its reason.
 
 ## Results
 
