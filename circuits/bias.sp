@@ -24,7 +24,8 @@ xmain nbias mirror vdd vdd sg13_lv_pmos w=1.5u l=0.5u ng=1 as=0.45p ad=0.45p ps=
 
 * output diode
 xdiode nbias nbias vss vss sg13_lv_nmos w=0.15u l=0.4u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u m=5
-* five trim units at 10 uA, so a unit carries 2 uA
+* five 0.15/0.4 um units at 10 uA, 2 uA each; the trim dac's 0.63 um units mirror about
+* 8 uA from them
 
 * start-up boost
 xboost boostdrain mirror vdd vdd sg13_lv_pmos w=1.5u l=0.5u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u m=5

@@ -24,6 +24,8 @@ xcalpd calpd pd calb vdd vss sg13g2_or2_1
 * code register clock
 xck_p      ck ckn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.6p ad=1.4p ps=10.8u pd=7.6u
 xck_n      ck ckn vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+* the six code flops' clocks and about 10 fF of wire; only the rising capture edge
+* is timed
 
 * release of ck1 after the capture
 xckx_p ckx ckn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u

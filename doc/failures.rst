@@ -258,3 +258,37 @@ The clk pin edge was 140 ps
 The clk pin carries about 80 fF of pd-gate devices, on which the bench's buf_4 gave
 140 ps edges at slow_cold against the 30 ps of the benches' rule. The benches drive clk
 through a buf_16.
+
+The capture deadline flagged a decision at 0.1 LSB
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first deadlines, one and a half kit delay cells after each comparator's clock, came
+0.44 ns after ck1 at typical, while comparator 1 took 0.32 ns near zero input and its
+ready with the bit-1 settling replica 0.26 ns more. The late flag fired, bit 1 read 1,
+and the conversion bench found the threshold of code 32 below -1 LSB. Each deadline is
+now two delay cells, 0.7 ns at typical and about 0.9 ns at slow_cold.
+
+The capture bench found no operating point at slow_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the longer deadlines the bench's operating point of the kit flops failed at
+slow_cold ("timestep too small"). The bench now ramps its supply, starts from zero with
+uic and pulses rst before the first case, so every flop starts cleared.
+
+The release of ck1 and the open detector lagged
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A chain of four inverters from ck held ck1 back after the capture, and with the six
+flops loading ck it let ck1 fall 0.5 to 0.7 ns after ck at slow_cold. Two inverters
+on a private copy of ck (ckx) now do it. The sampler's open detector, a 1 um pass
+device into a weak inverter, lagged the switch gate by about 150 ps; it is now a 4 um
+device into a 6 um pull-up.
+
+Discharging the sampler gate from the hold edge overstressed the stack
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Driving the gate's discharge stack straight from hold, so that the switch turns off
+sooner without the kick capacitor, put 1.52 to 1.62 V on the upper device at slow_cold,
+and let the top plate sag through a half-on xpass, which drew vin down by 25 mV while
+the switch was still on. The stack stays one stage behind hold, and the stress at the
+fast corners is open.

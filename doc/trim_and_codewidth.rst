@@ -108,7 +108,8 @@ Results
 -------
 
 The trim figures below come from the trim bench, run with ``signoff sim`` at each
-corner on the circuits of this revision. Thresholds are in mV of differential input,
+corner on the circuits of this revision; the whole run of the README gave the same
+step and range at every corner. Thresholds are in mV of differential input,
 and sigma is the computed offset sigma of pair and latch.
 
 ========== ======== ======== ======== ======== ======== ========== =========== ==============

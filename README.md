@@ -106,25 +106,31 @@ installs pytest, numpy and matplotlib from PyPI and calls `make check`.
 
 ## Benches
 
-CPU time of one run, from the whole run above.
+Minutes of one run in the whole run above, read from the start and end of each run's
+folder. With at most eight single-threaded runs on eight cores, wall time and CPU time
+are close.
 
-| Bench | Deck or script | Corners | CPU a run |
-|---|---|---|---|
-| conversion | benches/conversion.py, a threshold search of 38 to 45 conversions at a 50 ps step, then 14 timed conversions at 10 ps | all | 23.6 to 25.8 min; over its 30 minutes at the slow corners |
-| wake | benches/wake.py with the sequencer in Icarus, until eight valid codes | all | 22.7 to 28.0 min (55 and 56 conversions) |
-| sine | benches/sine.sp, 40 conversions of a -0.5 dBFS 95 MHz sine | typical | 14.9 min |
-| offset | benches/offset.py with the sequencer, search then an adaptive readout | slow_hot, fast_cold, 6 samples | over its 20 minutes |
-| codewidth | benches/codewidth.py, trim search then bisection of six transitions | all | over its 20 minutes |
-| trim | benches/trim.sp, one comparator with its trim DAC at four codes | all | 1 to 2 min |
-| sampler, capture, bias, powerdown | block benches | all | 1 to 5 min |
-| logic, flow | Icarus, and ORFS on sg13g2_stdcell | one | under 3 min |
+| Bench | Deck or script | Corners | Minutes a run | Minutes in all |
+|---|---|---|---|---|
+| conversion | benches/conversion.py, a threshold search of 38 to 45 conversions at a 50 ps step, then 14 timed conversions at 10 ps | all | 25.5 to 27.8; 29.5 and 29.8 at the slow corners, stopped at 30 | 140 |
+| wake | benches/wake.py with the sequencer in Icarus, until eight valid codes | all | 24.6 typical, 29.1 and 25.9 fast; 24.0 and 23.9 slow, ended without a valid code | 128 |
+| offset | benches/offset.py with the sequencer, search then an adaptive readout | slow_hot, fast_cold, 6 samples | 19.5 to 20.0, stopped at 20 | 237 |
+| codewidth | benches/codewidth.py, trim search then bisection of six transitions | all | 19.8 to 20.0, stopped at 20 | 100 |
+| sine | benches/sine.sp, 40 conversions of a -0.5 dBFS 95 MHz sine | typical | 17.8 | 18 |
+| bias | benches/bias.sp, six trim DACs on one bias | all | 5.0 to 5.5 | 26 |
+| trim | benches/trim.sp, one comparator with its trim DAC at four codes | all | 1.7 to 2.3 | 10 |
+| sampler, capture, powerdown | block benches | all, powerdown fast_hot | 1.0 to 2.6 | 14 |
+| logic, flow | Icarus, and ORFS on sg13g2_stdcell | one | 0.0 and 2.9 | 3 |
 
-The whole `.ci/run` took 90 minutes of wall time and 272 CPU minutes on eight cores,
-most of it in runs that hit their time-outs. A conversion of the whole converter
-costs about 30 CPU seconds at a 50 ps step, about twice the first cut's, because the
-trim DACs, the kit flops of the capture block and the wider devices add up to about
-1900 transistors. The block benches of the comparator, ready cell, DAC, start and
-leakage carry no row, so `signoff run` skips them; `signoff sim` runs them.
+The benches add up to about 675 CPU minutes, against the 360 that the whole run may
+take, and most of it is spent in runs that end at their time-outs. The whole `.ci/run`
+took 90 minutes of wall time on eight cores. The shell's own count, 272 CPU minutes,
+leaves out the ngspice runs that signoff stopped at their time-outs, so it is not the
+figure. A conversion of the whole converter costs about 30 CPU seconds at a 50 ps step,
+about twice the first cut's, because the trim DACs, the kit flops of the capture block
+and the wider devices add up to about 1900 transistors. The block benches of the
+comparator, ready cell, DAC, start and leakage carry no row, so `signoff run` skips
+them; `signoff sim` runs them.
 
 ## Documents
 
