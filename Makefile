@@ -14,23 +14,32 @@ build/cosim/sequencer_cosim.vvp: benches/sequencer_cosim.sv rtl/sequencer.sv
 	mkdir -p build/cosim
 	$(IVERILOG) -g2012 -o $@ benches/sequencer_cosim.sv rtl/sequencer.sv
 
+# each target prints its bench's own report after signoff's verdict and fails when a row
+# of that bench is missed
+define bench
+	$(SIM) $(1) $(2) --out build/$(1); status=$$?; \
+	for log in build/$(1)/spec/$(1)/*/command.log build/$(1)/spec/$(1)/*/post.log; do \
+	    test -f $$log && { echo; echo "$$log:"; cat $$log; }; done; \
+	exit $$status
+endef
+
 wake: cosim
-	$(SIM) wake --corner typical
+	$(call bench,wake,--corner typical)
 
 offset: cosim
-	$(SIM) offset
+	$(call bench,offset)
 
-codewidth:
-	$(SIM) codewidth
+codewidth: cosim
+	$(call bench,codewidth)
 
 conversion:
-	$(SIM) conversion --corner typical
+	$(call bench,conversion,--corner typical)
 
 sine:
-	$(SIM) sine --corner typical
+	$(call bench,sine,--corner typical)
 
 powerdown:
-	$(SIM) powerdown --corner fast_hot
+	$(call bench,powerdown,--corner fast_hot)
 
 logic:
 	$(PYTHON) benches/logic/run.py

@@ -9,8 +9,8 @@ from spenra.session import SimulationError
 from spenra.search import Brackets
 
 TRANSITIONS = (15, 16, 31, 32, 47, 48)
-HALF_WIDTH = 1.5
-RESOLUTION = 0.02
+HALF_WIDTH = 1.0
+RESOLUTION = 0.04
 MAXIMUM_RUNS = 12
 SLOTS = 150
 TRIMS = [f"v(trim{index})" for index in range(36)]

@@ -17,6 +17,9 @@ RESOLUTION = 0.04
 DISTANCE = 0.1
 ENDS = (-31.5, 31.5)
 SEARCH_STEP = "50p"
+# slots with the clock held low while the bias boost ends, about 22 ns at typical and
+# up to 28 ns at the slow corners
+IDLE = 6
 STEP = os.environ.get("CONVERSION_STEP", "10p")
 
 PROBES = ["topp", "topn"] + [f"{name}{k}" for k in range(1, 7) for name in ("ck", "dp", "dn")]
@@ -26,7 +29,8 @@ CODE = [f"v({bit})" for bit in deck.CODE_BITS]
 
 
 def session(directory, name, title, header, netlist, slots, step, saves):
-    text = deck.converter(title, header, netlist, os.getcwd(), deck.capture_time(slots), step=step, saves=saves)
+    text = deck.converter(title, header, netlist, os.getcwd(), deck.capture_time(IDLE + slots), step=step,
+                          saves=saves, idle=IDLE)
     path = os.path.join(directory, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(text)
@@ -45,7 +49,7 @@ def main():
     try:
         with session(directory, "search", "conversion threshold search, adc_core with trims at code 32",
                      header, netlist, 80, SEARCH_STEP, CODE) as run:
-            converter = Converter(run, vdd)
+            converter = Converter(run, vdd, IDLE)
             for k, half_width in TRANSITIONS.items():
                 try:
                     thresholds[k] = search.bracket_threshold(converter.convert, k, k - 32, half_width,
@@ -54,11 +58,11 @@ def main():
                     misses.append(str(error))
                     thresholds[k] = float(k - 32)
                 finals += [(k, -DISTANCE), (k, DISTANCE)]
-            searched = converter.slot
+            searched = converter.slot - IDLE
         finals += [(None, level) for level in ENDS]
         with session(directory, "conversion", "conversion time, adc_core with trims at code 32",
                      header, netlist, len(finals) + 2, STEP, VECTORS) as run:
-            converter = Converter(run, vdd)
+            converter = Converter(run, vdd, IDLE)
             for k, offset in finals:
                 code = converter.convert(offset if k is None else thresholds[k] + offset)
                 if k is not None and (code >= k) != (offset > 0):
@@ -71,7 +75,8 @@ def main():
     data = read_wrdata(os.path.join(directory, "conversion.txt"), VECTORS)
     time = data["time"]
     waves = {probe: data[f"v(xadc.{probe})"] for probe in PROBES}
-    pairs = conversions(time, data["v(clk)"], vdd)
+    pairs = {round((fall - deck.sample_time(0)) / deck.PERIOD): (fall, rise)
+             for fall, rise in conversions(time, data["v(clk)"], vdd)}
     spares, errors = [], []
     print("slot transition  offset  code  start  decisions (ps)                 readies (ps)            "
           "settling (LSB)            common mode at each clock (V)       spare")

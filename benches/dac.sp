@@ -1,4 +1,4 @@
-dac steps: settling of every bit, top-plate common mode, next clocks, hold
+dac steps: settling of every bit, top-plate common mode, next clocks, return to rest, hold
 .include fixture.sp
 .include ../circuits/dac.sp
 .include ../circuits/ready.sp
@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 vhalf half 0 {vdd/2}
 xref vrefp vcm bench_references
 xdecouple vrefp 0 cap_cmim w=30u l=30u m=6
-vhold hold_in 0 {vdd-hold_level*vdd}
+vhold hold_in 0 pwl(0 {vdd-hold_level*vdd} 7.6n {vdd-hold_level*vdd} 7.63n 0)
 xhold hold hold_in vdd 0 sg13g2_inv_1
 
 * top plates sampled from vcm until 3 ns
@@ -20,17 +20,21 @@ xswp_p topp sample vcm vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9
 xswn_n topn sampleb vcm 0 sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xswn_p topn sample vcm vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
-* the rest of each top plate: comparator inputs, samplers, shorting switches and wire
-ctopp topp 0 110f
-ctopn topn 0 110f
+* the rest of each top plate: comparator inputs, samplers, shorting switches, the
+* slices' kick compensation and wire
+ctopp topp 0 295f
+ctopn topn 0 295f
+* 295 fF gives bit 1 the 16.0 lsb step that the whole converter shows at slow_cold, so
+* the plate drivers see the top plate of 96 cu that they drive in conversion
 
-* comparator outputs from kit inverters, decision k at 3.5 + 0.8 (k-1) ns;
-* bits 1, 3 and 5 decide 1, bits 2 and 4 decide 0
-.subckt outputs vdd rise fall high low dp dn dpb dnb
+* comparator outputs from kit inverters, decision k at 3.5 + 0.8 (k-1) ns and back to
+* rest at 8 ns, 0.4 ns after hold and rst rise as in track; bits 1, 3 and 5 decide 1,
+* bits 2 and 4 decide 0; dpb follows dp through an inverter, as in the comparator
+.subckt outputs vdd fall high dp dn dpb dnb
 xdp dp fall vdd 0 sg13g2_inv_2
-xdpb dpb rise vdd 0 sg13g2_inv_2
+xdpb dpb dp vdd 0 sg13g2_inv_2
 xdn dn high vdd 0 sg13g2_inv_2
-xdnb dnb low vdd 0 sg13g2_inv_2
+xdnb dnb dn vdd 0 sg13g2_inv_2
 cdp dp 0 8f
 cdn dn 0 8f
 cdpb dpb 0 2f
@@ -38,27 +42,22 @@ cdnb dnb 0 2f
 .ends
 vlow low 0 0
 vhigh high 0 {vdd}
-vr1 r1 0 pwl(0 0 3.5n 0 3.53n {vdd})
-vf1 f1 0 pwl(0 {vdd} 3.5n {vdd} 3.53n 0)
-vr2 r2 0 pwl(0 0 4.3n 0 4.33n {vdd})
-vf2 f2 0 pwl(0 {vdd} 4.3n {vdd} 4.33n 0)
-vr3 r3 0 pwl(0 0 5.1n 0 5.13n {vdd})
-vf3 f3 0 pwl(0 {vdd} 5.1n {vdd} 5.13n 0)
-vr4 r4 0 pwl(0 0 5.9n 0 5.93n {vdd})
-vf4 f4 0 pwl(0 {vdd} 5.9n {vdd} 5.93n 0)
-vr5 r5 0 pwl(0 0 6.7n 0 6.73n {vdd})
-vf5 f5 0 pwl(0 {vdd} 6.7n {vdd} 6.73n 0)
-xo1 vdd r1 f1 high low dp1 dn1 dpb1 dnb1 outputs
-xo2 vdd r2 f2 high low dn2 dp2 dnb2 dpb2 outputs
-xo3 vdd r3 f3 high low dp3 dn3 dpb3 dnb3 outputs
-xo4 vdd r4 f4 high low dn4 dp4 dnb4 dpb4 outputs
-xo5 vdd r5 f5 high low dp5 dn5 dpb5 dnb5 outputs
+vf1 f1 0 pwl(0 {vdd} 3.5n {vdd} 3.53n 0 8n 0 8.03n {vdd})
+vf2 f2 0 pwl(0 {vdd} 4.3n {vdd} 4.33n 0 8n 0 8.03n {vdd})
+vf3 f3 0 pwl(0 {vdd} 5.1n {vdd} 5.13n 0 8n 0 8.03n {vdd})
+vf4 f4 0 pwl(0 {vdd} 5.9n {vdd} 5.93n 0 8n 0 8.03n {vdd})
+vf5 f5 0 pwl(0 {vdd} 6.7n {vdd} 6.73n 0 8n 0 8.03n {vdd})
+xo1 vdd f1 high dp1 dn1 dpb1 dnb1 outputs
+xo2 vdd f2 high dn2 dp2 dnb2 dpb2 outputs
+xo3 vdd f3 high dp3 dn3 dpb3 dnb3 outputs
+xo4 vdd f4 high dn4 dp4 dnb4 dpb4 outputs
+xo5 vdd f5 high dp5 dn5 dpb5 dnb5 outputs
 
 xdac vdd vrefp 0 hold topp topn dp1 dp2 dp3 dp4 dp5 dn1 dn2 dn3 dn4 dn5
 + dpb1 dpb2 dpb3 dpb4 dpb5 dnb1 dnb2 dnb3 dnb4 dnb5 decided1 settled dac
 
 * ready cells on the same outputs; only the first waits for the replica
-vrst rst_in 0 pwl(0 0 3n 0 3.03n {vdd})
+vrst rst_in 0 pwl(0 0 3n 0 3.03n {vdd} 7.6n {vdd} 7.63n 0)
 xrst rst rst_in vdd 0 sg13g2_inv_4
 xr1 vdd 0 dp1 dn1 dpb1 dnb1 rst low settled low ck2 decided1 ready
 xr2 vdd 0 dp2 dn2 dpb2 dnb2 rst low vdd low ck3 decided2 ready
@@ -77,7 +76,7 @@ xl4 vdd ck4 clock_load
 xl5 vdd ck5 clock_load
 xl6 vdd ck6 clock_load
 
-.tran 1p 7.5n
+.tran 1p 9.1n
 .control
 save half topp topn vrefp dp1 dn1 dp2 dn2 dp3 dn3 dp4 dn4 dp5 dn5 ck2 ck3 ck4 ck5 ck6
 run
@@ -119,6 +118,17 @@ foreach bit 1 2 3 4 5
   echo "error_at_clock_lsb_bit$bit = $&residue"
   let k = k + 1
 end
+
+* back to rest: hold and rst rise at 7.6 ns, and once every bottom plate is back the
+* top plates return to their samples
+meas tran v_sampled find vd at=3.4e-9
+meas tran v_end find vd at=9.1e-9
+let rest_gap = abs(vd - v_sampled)
+meas tran t_rest when rest_gap=$&band cross=last from=7.6e-9 to=9.1e-9
+let rest = (t_rest - 7.6e-9)*1e9
+let rest_error = abs(v_end - v_sampled)/lsb
+echo "rest_ns = $&rest"
+echo "rest_error_lsb = $&rest_error"
 
 * hold high: every bottom plate must stay at rest while the comparators decide
 alterparam hold_level=1

@@ -18,10 +18,10 @@ xmo ibias pref vbench vbench sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u
 * vdd when the macro opens its path
 .ends
 
-.subckt bench_clock vbench clk
-vck ckraw 0 pulse(0 {vdd*clkon} 2.5n 30p 30p 1.47n 5n)
+.subckt bench_clock vbench clk params: start=2.5n
+vck ckraw 0 pulse(0 {vdd*clkon} {start} 30p 30p 1.47n 5n)
 xbuf clk ckraw vbench 0 sg13g2_buf_16
-* 200 MHz, 1.5 ns high for track, rising edges at 2.5 ns + k 5 ns; clkon = 0 holds it low;
+* 200 MHz, 1.5 ns high for track, rising edges at start + k 5 ns; clkon = 0 holds it low;
 * the clk pin carries about 80 fF, on which a buf_4 gave 140 ps edges at slow_cold
 .ends
 

@@ -14,7 +14,7 @@ from spenra.session import SimulationError
 
 SLOTS = 110
 WINDOW = 0.3
-RESOLUTION = 0.01
+RESOLUTION = 0.02
 REACH = 1.5
 TRIMS = [f"v(trim{index})" for index in range(36)]
 OUTPUTS = [f"v(xadc.{side}{k})" for k in range(1, 7) for side in ("dp", "dn")]

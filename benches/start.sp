@@ -45,13 +45,19 @@ xshn5 topn boost vcm 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.75p ad=0.75p ps=5.6
 xshn6 topn boost vcm 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.75p ad=0.75p ps=5.6u pd=5.6u
 cwboost boost 0 8f
 
-* top plates, 480 fF of dac and 25 fF of wire a side
-xdacp topp 0 cap_cmim w=17.9u l=17.9u
-xdacn topn 0 cap_cmim w=17.9u l=17.9u
+* top plates, 62 dac units, the kick compensation and 25 fF of wire a side
+* slice 1's compensation sits on ck1, the other five on clocks that rest low
+xdacp topp 0 cap_cmim w=2.27u l=2.27u m=62
+xdacn topn 0 cap_cmim w=2.27u l=2.27u m=62
+xliftp topp ck1 cap_cmim w=3.21u l=3.21u
+xliftn topn ck1 cap_cmim w=3.21u l=3.21u
+xrestp topp 0 cap_cmim w=3.21u l=3.21u m=5
+xrestn topn 0 cap_cmim w=3.21u l=3.21u m=5
 cwtp topp 0 25f
 cwtn topn 0 25f
 
-* ck1: comparator 1 clock 25 fF, its capture gate, the next ready cell and 6 fF of wire
+* ck1: comparator 1 clock 25 fF and the two compensation capacitors above, about 57 fF,
+* then its capture gate, the next ready cell and 6 fF of wire
 xtie lo vdd 0 sg13g2_tielo
 xcapture bit lo ck1 vdd 0 sg13g2_nor2b_1
 ccomparator ck1 0 25f
@@ -73,7 +79,7 @@ cwck ck 0 10f
 .control
 set wr_singlescale
 set wr_vecnames
-save clk ck ck1 rst boost vinp vinn topp topn vcm xsp.gate xsn.gate
+save clk ck ck1 rst boost vinp vinn topp topn vcm xsp.gate xsn.gate hold openp openn openc blocked xclockgen.go_n
 + @n.xsp.xswitch.nsg13_lv_nmos[vth] @n.xsn.xswitch.nsg13_lv_nmos[vth] @n.xshp1.nsg13_lv_nmos[vth] @n.xshn1.nsg13_lv_nmos[vth]
 tran 1p 41n 0 2p uic
 let half = supply / 2
@@ -189,6 +195,6 @@ meas tran cm find v(vcm) at=38.9n
 let boost_lift = (boost_top - cm) / supply
 echo "boost_lift_vdd = $&boost_lift"
 
-wrdata start.txt clk ck1 rst boost vinp vinn topp topn vcm xsp.gate xsn.gate overp overn overs
+wrdata start.txt clk ck1 rst boost vinp vinn topp topn vcm xsp.gate xsn.gate hold openp openn openc blocked xclockgen.go_n overp overn overs
 .endc
 .end

@@ -112,6 +112,8 @@ echo code run level dp dn > trim_search.txt
 * bisection
 * ten halvings of each code's window, all four codes in one transient a step; the
 * windows hold the thresholds at every corner with a margin
+* the last halvings land within a fraction of a millivolt of a threshold, so each decision
+* is read almost 2 ns after the clock (at slow_cold, 0.95 ns left one undecided)
 let low = vector(4)
 let high = vector(4)
 let low[0] = -80m
@@ -134,9 +136,9 @@ while run < 10
   let value = middle[3]
   alterparam level63 = $&value
   reset
-  tran 10p 3.5n
-  meas tran high0 find v(dp0) at=3.45n
-  meas tran low0 find v(dn0) at=3.45n
+  tran 10p 4.5n
+  meas tran high0 find v(dp0) at=4.45n
+  meas tran low0 find v(dn0) at=4.45n
   let value = middle[0]
   echo 0 $&run $&value $&high0 $&low0 >> trim_search.txt
   if high0 > low0
@@ -144,8 +146,8 @@ while run < 10
   else
     let low[0] = middle[0]
   end
-  meas tran high31 find v(dp31) at=3.45n
-  meas tran low31 find v(dn31) at=3.45n
+  meas tran high31 find v(dp31) at=4.45n
+  meas tran low31 find v(dn31) at=4.45n
   let value = middle[1]
   echo 31 $&run $&value $&high31 $&low31 >> trim_search.txt
   if high31 > low31
@@ -153,8 +155,8 @@ while run < 10
   else
     let low[1] = middle[1]
   end
-  meas tran high32 find v(dp32) at=3.45n
-  meas tran low32 find v(dn32) at=3.45n
+  meas tran high32 find v(dp32) at=4.45n
+  meas tran low32 find v(dn32) at=4.45n
   let value = middle[2]
   echo 32 $&run $&value $&high32 $&low32 >> trim_search.txt
   if high32 > low32
@@ -162,8 +164,8 @@ while run < 10
   else
     let low[2] = middle[2]
   end
-  meas tran high63 find v(dp63) at=3.45n
-  meas tran low63 find v(dn63) at=3.45n
+  meas tran high63 find v(dp63) at=4.45n
+  meas tran low63 find v(dn63) at=4.45n
   let value = middle[3]
   echo 63 $&run $&value $&high63 $&low63 >> trim_search.txt
   if high63 > low63

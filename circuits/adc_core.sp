@@ -22,7 +22,7 @@ xdac vdd vrefp vss rest topp topn dp1 dp2 dp3 dp4 dp5 dn1 dn2 dn3 dn4 dn5
 + dpb1 dpb2 dpb3 dpb4 dpb5 dnb1 dnb2 dnb3 dnb4 dnb5 decided1 settled dac
 * the dac rests while the samplers track as well as in calibration, because the
 * comparators reset 0.4 ns into track and the top plates must not see their bits then;
-* the hold input carries about 50 fF of header and footer gates
+* the hold input carries about 20 fF, the dac's own hold buffer
 
 * bias
 xbias vdd vss ibias pd nbias bias
@@ -64,6 +64,30 @@ cwrst rst vss 15f
 cwck ck vss 10f
 cwhold shold vss 10f
 cwb boost vss 8f
+cwdp1 dp1 vss 3f
+cwdp2 dp2 vss 3f
+cwdp3 dp3 vss 3f
+cwdp4 dp4 vss 3f
+cwdp5 dp5 vss 3f
+cwdn1 dn1 vss 3f
+cwdn2 dn2 vss 3f
+cwdn3 dn3 vss 3f
+cwdn4 dn4 vss 3f
+cwdn5 dn5 vss 3f
+cwdpb1 dpb1 vss 3f
+cwdpb2 dpb2 vss 3f
+cwdpb3 dpb3 vss 3f
+cwdpb4 dpb4 vss 3f
+cwdpb5 dpb5 vss 3f
+cwdnb1 dnb1 vss 3f
+cwdnb2 dnb2 vss 3f
+cwdnb3 dnb3 vss 3f
+cwdnb4 dnb4 vss 3f
+cwdnb5 dnb5 vss 3f
+cwdn6 dn6 vss 3f
 * about 240 um of top-plate wire across six slices at 0.1 fF/um, and 40 to 100 um for
 * each clock net
+* about 30 um from each comparator's outputs to its bit's first stages, which sit at the
+* slice's edge facing the array, and from comparator 6 to the code register; 80 um of
+* wire on these four nets cost about 0.2 ns at slow_cold
 .ends

@@ -36,6 +36,10 @@ xrel_px blocked ckx vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.6p ad=1.4p ps=10
 xrel_pd blocked d2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xrel_nx blocked ckx r1 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xrel_nd r1 d2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xrel_pp early pd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xrel_pc blocked clk early vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* raises blocked one gate from the pin, since through ckx it came 250 ps after clk fell
+* at slow_cold, later than the samplers' open signals; pd opens it in power-down
 * blocked rises three gates after clk falls but falls only once d2 follows, so ck1 and
 * rst move well after the code register has captured; ckx is a private copy of ck,
 * whose flop load would slow the falling edge

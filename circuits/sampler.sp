@@ -8,8 +8,9 @@ xlate_p    late track vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.2p ad=2.8p ps
 * late drives the discharge stack and the bottom-plate ground, one stage behind the kick
 
 * bootstrap capacitor
-xboot top bottom cap_cmim w=24u l=24u
-* about 870 fF against about 130 fF on the gate node, including the kick capacitor
+xboot top bottom cap_cmim w=30u l=30u
+* about 1.35 pF against about 150 fF on the gate node, including the kick capacitor;
+* 870 fF left a boost of only 0.77 V over a 1.0 V input at slow_cold
 
 * charge in hold
 xcharge    vdd gate top top sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
@@ -29,7 +30,8 @@ xstart     start track bottom vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.6p ad=1.4p
 xguard     link vdd start vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.6p ad=1.4p ps=10.8u pd=7.6u
 * both 8 um, so link reaches ground before the gate node has to follow the top plate
 xfollow    link gate bottom vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-* weak, or it drains the lift at hold
+* weak, or it drains the lift at hold; at 2 um the settling gained 0.2 ns at slow_cold
+* but the sampled SFDR fell from 49.5 to 45 dB at typical
 
 * release at hold
 xlift hold link cap_cmim w=7u l=7u
@@ -57,6 +59,6 @@ xopen_n    open copy vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2
 
 * switch
 xswitch    vin gate vout vss sg13_lv_nmos w=24u l=0.13u ng=4 as=4.8p ad=4.8p ps=28u pd=28u
-* four fingers of 6 um; 24 um for a time constant near 85 ps at the fast corners, where
-* the pedestal is already about 45 mV
+* four fingers of 6 um; 36 um with a 36 um boot capacitor gained only 8 ps at typical
+* on the 96 cu plate of 8.1 fF, while the sampled sfdr fell from 49.1 to 47.1 db
 .ends sampler

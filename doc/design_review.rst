@@ -201,8 +201,8 @@ D1 to D5 the faults that a further reading found in the budgets that followed.
    * - C5
      - The trim step at the 31 to 32 carry is 0.000 LSB at fast_cold.
      - serious
-     - Identical units a bit, the top three bits as seven thermometer segments, the
-       integration nodes loaded only by the two clock switches.
+     - Identical units a bit, the top two bits as three thermometer segments of 16
+       units, the integration nodes loaded only by the two clock switches.
      - trim bench (trim_step, trim_range); offset bench
    * - C6
      - The ready cell is an and-or-invert gate with a reset pulse, and drives the

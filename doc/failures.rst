@@ -292,3 +292,118 @@ sooner without the kick capacitor, put 1.52 to 1.62 V on the upper device at slo
 and let the top plate sag through a half-on xpass, which drew vin down by 25 mV while
 the switch was still on. The stack stays one stage behind hold, and the stress at the
 fast corners is open.
+
+Third cut
+---------
+
+The failures below were met while closing the chain at slow_cold. The runs named are
+block benches and scratch runs of three to six conversions of the whole converter with
+trims at code 32.
+
+The common mode sank 35 mV a comparator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+As each comparator fired, its input pair's channel and falling drains took 16 to 25 fC
+from each top plate, so the common mode fell from 0.67 V at ck1 to 0.50 V at ck6 at
+typical, and at slow_cold comparators 5 and 6 took 0.43 and 0.61 ns to decide 1 to
+2 LSB. A 16 fF capacitor from each comparator's clock to each top plate now returns
+that charge as the clock rises (and cancels the reset kick as it falls), and the DAC
+unit grew from 1.82 to 2.27 um so that the switched 62 Cu stay the same part of the
+plate. The common mode now moves by +13 mV at slow_cold and -33 mV at fast_hot from
+ck1 to ck6, and comparators 2 to 5 decide 1.5 LSB or more within 0.25 ns at slow_cold.
+A first size of 14.5 fF held slow_cold flat but left 45 mV of droop at fast_hot, where
+the kick is largest.
+
+The grown plate slowed bit 2 and the samplers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the larger unit and the faster ready cells, bit 2 had moved only 5.3 of its 8 LSB
+when comparator 3 fired at slow_cold, and the samplers, which start tracking late in
+the 1.5 ns track at slow_cold, kept about half of a 0.5 LSB change from the previous
+sample.
+
+Wire on the comparator outputs cost 0.2 ns
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A first estimate of 80 um of wire (8 fF) on dp, dn, dpb and dnb of every comparator
+slowed every decision and ready cell at slow_cold, about 0.2 ns in all. The floorplan
+puts each bit's first stages at the slice's edge facing the array, about 30 um from the
+comparator, and adc_core carries 3 fF on each of these nets.
+
+The ready cell waited for the complement
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The XNOR passed each decision through a PMOS whose gate was the falling complement, so
+decided rose only after the comparator's complement inverter had switched. Each rising
+output now also reaches decided through gates that are already open (a PMOS gated by
+the other output, an NMOS gated by its own complement), which took 25 ps off at
+slow_cold; with a 16 um reset foot the ready delay fell by about 40 ps a bit. A
+falling-output XNOR gated by dp was slower (0.254 ns), and wider fire-gate or driver
+devices slowed the cell by their own load.
+
+The stronger keepers fought the sag case and the fallback
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the open pass gates, decided sat at about 0.42 vdd for longer in the sagging case,
+and at fast_hot the 0.6 um keeper pair lost to the stack and the next clock rose to
+1.31 V. The pair is now 1.2 um (peak 0.11 V). That pair then held the fallback back by
+83 ps at slow_cold, so the fallback NMOS grew from 0.8 to 1.1 um.
+
+The sampler's boost and start, third attempt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Removing the kick capacitor and doubling the lift capacitor raised the boost but left
+the drop device, with body effect at a 1.0 V input, unable to pull the gate down, and
+the late discharge put 1.56 to 1.68 V on the upper stack device. A 2 um follower cut
+the settling tail at slow_cold from 1.69 to 1.28 ns but drained the lift at hold and
+cost 4.5 dB of SFDR at typical. A 32 um switch gained 8 ps of tau at slow_cold but
+moved the pedestal 11 mV away from the shorting switches'. The boot capacitor grew from
+24 to 30 um square, which put SFDR at about 49 dB at typical and the slow corners but
+raised the pedestal and lowered SFDR at the fast corners.
+
+The DAC drivers were sized for the old unit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the unit grown to 8.1 fF, bit 2 was still 2.5 to 3 LSB short of its step at ck3
+at slow_cold. The first stages and plate drivers of bits 1 to 5 grew by 1.25 to 2.5
+times (bit 1's low half now a 40 um PMOS), after which the chain at slow_cold puts bit 2
+within 0.08 to 0.25 LSB at ck3. The block bench still reads 1.0 to 1.8 LSB there, and
+the two have not been reconciled.
+
+The restoring devices held the plates off rest
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the plate drivers had grown, the first stages' 0.3 um restoring devices left the
+bottom plates 2 to 4 LSB from rest at the next sample, and codes came out wrong. The
+restoring and hold devices of bits 1 to 3 are now 1 to 3 um. The plates still take
+0.53 to 0.98 ns to return to rest, and at slow_cold the next sample is up to 0.35 LSB
+further off than before the drivers grew.
+
+A large header on the hold pin delayed the rest gate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Tripling the hold rails' header straight on the hold pin made the core's rest gate take
+0.9 ns to fall at slow_cold, so quiet was still at vdd when comparator 1 decided, bit 1
+switched only one side, and the plates stepped by -8 LSB with the common mode 75 mV
+down. hold now drives the rails through the DAC's own inverter pair.
+
+The sampler for the grown plate, fourth attempt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the 1.5 times plate a 36 um switch with a 36 um boot capacitor gained 8 ps of tau
+at typical but cost 2 dB of SFDR (49.1 to 47.1 dB) and moved the pedestal from -27 to
+-41 mV; a 48 um switch gained 15 to 25 ps at slow_cold. A smaller kick capacitor tracked
+earlier but put 1.42 to 1.70 V on the upper stack device. Shorting switches scaled by
+1.5 moved 7 to 42 mV away from the sampler's pedestal, since the calibration boost is
+lower. The sizes went back, and the tail of the step at slow_cold draws about three
+times the current that the plate's capacitance accounts for, which is not explained
+yet.
+
+The trim bench left a comparator undecided at slow_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench's last halvings put a level within a fraction of a millivolt of the
+threshold, and with the trim DAC's segments regrouped one comparator at slow_cold still
+had both outputs near 0.4 V when the bench read them 0.95 ns after its clock, so the
+run stopped with no decision. The bench now reads every decision 1.95 ns after the
+clock.

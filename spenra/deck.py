@@ -2,7 +2,8 @@ import os
 
 VCM = 0.7
 PERIOD = 5e-9
-# bench_clock rises at 2.5 ns + k 5 ns and falls 1.5 ns later
+# bench_clock rises at 2.5 ns + k 5 ns and falls 1.5 ns later, its first idle slots
+# left out
 FIRST_RISE = 2.5e-9
 TRACK = 1.5e-9
 
@@ -26,9 +27,10 @@ def trim_ties(code):
 
 
 def converter(title, header, netlist, root, stop, step="20p", trims=32, hold="lo",
-              pd="lo", inputs=None, sequencer=False, saves=(), probes=""):
+              pd="lo", inputs=None, sequencer=False, saves=(), probes="", idle=0):
     # adc_core with the bench sources of benches/fixture.sp; inputs are alterable dc
-    # sources (vsp, vsn) behind 50 ohm unless a pair of pwl texts is given
+    # sources (vsp, vsn) behind 50 ohm unless a pair of pwl texts is given; the clock
+    # stays low (converting, so nothing moves) through the first idle slots
     if "\n" in title or not title.strip():
         raise ValueError("the title must be one line")
     lines = [title, f".include {header}", f".include {netlist}",
@@ -44,7 +46,7 @@ def converter(title, header, netlist, root, stop, step="20p", trims=32, hold="lo
               "xref vrefp vcm bench_references",
               "xbias vbench ibiasm bench_bias",
               "vib ibiasm ibias 0",
-              "xclk vbench clk bench_clock",
+              "xclk vbench clk bench_clock" + (f" start={FIRST_RISE + idle * PERIOD:.6g}" if idle else ""),
               "xtie vbench lo hi bench_tie", ""]
 
     if inputs is None:

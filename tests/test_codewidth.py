@@ -31,20 +31,28 @@ def test_search_known_transitions():
     convert, calls = converter(known)
     transitions, widths, runs = codewidth.search(convert)
     for k, value in known.items():
-        assert transitions[k] == pytest.approx(value, abs=0.01)
-        assert widths[k] <= 0.02
+        assert transitions[k] == pytest.approx(value, abs=0.02)
+        assert widths[k] <= 0.04
     assert len(calls[0]) == 12
     assert all(len(levels) <= 6 for levels in calls[1:])
     assert runs == len(calls) <= 9
 
 
-def test_search_shares_a_middle():
+def test_search_ideal_converter():
     convert, calls = converter({})
     transitions, _, runs = codewidth.search(convert)
-    assert calls[1] == [-16.5, -0.5, 15.5]
-    assert runs == 8
+    assert calls[1] == [-17.5, -16.5, -1.5, -0.5, 14.5, 15.5]
+    assert runs == 6
     for k in codewidth.TRANSITIONS:
-        assert transitions[k] == pytest.approx(k - 32, abs=0.01)
+        assert transitions[k] == pytest.approx(k - 32, abs=0.02)
+
+
+def test_search_shares_a_middle():
+    convert, calls = converter({15: -16.7, 16: -16.3})
+    transitions, _, _ = codewidth.search(convert)
+    assert calls[1] == [-16.5, -1.5, -0.5, 14.5, 15.5]
+    assert transitions[15] == pytest.approx(-16.7, abs=0.02)
+    assert transitions[16] == pytest.approx(-16.3, abs=0.02)
 
 
 def test_search_window_ends_must_bracket():

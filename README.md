@@ -98,6 +98,10 @@ signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
 | `make logic` | the sequencer's Icarus bench and reset test, and the ORFS flow |
 | `make tables` | the gm/ID and comparator-delay tables and doc/plots/gmid.png |
 
+A bench target runs in build/ under the bench's name, prints signoff's verdict and then
+the bench's own report (the trims found, the first codes with their errors, the
+thresholds or the stage table), and fails when a row of that bench is missed.
+
 The tools are the machine's own: ngspice 45 with the kit's OSDI models, Icarus
 Verilog (benches/icarus.py finds the one whose version matches the libvvp that
 ngspice's d_cosim loads, and the Makefile fails clearly without it),
@@ -131,6 +135,32 @@ about twice the first cut's, because the trim DACs, the kit flops of the capture
 and the wider devices add up to about 1900 transistors. The block benches of the
 comparator, ready cell, DAC, start and leakage carry no row, so `signoff run` skips
 them; `signoff sim` runs them.
+
+### Step control
+
+The converter decks use Gear integration at reltol 1e-3 with ngspice's default charge
+tolerance. A scratch deck of three conversions at +0.3 LSB at typical was run at
+several settings and compared, clock edge by clock edge, with a run at a 5 ps step cap
+and reltol 1e-4:
+
+| Setting | CPU seconds | Largest edge difference |
+|---|---|---|
+| Gear, 50 ps cap | 74 | 8 ps |
+| Gear, 10 ps cap | 112 | 6 ps |
+| trapezoidal rule, 50 ps cap | 51 | 72 ps, growing along the chain |
+| trapezoidal rule, 10 ps cap | 100 | 3 ps |
+| Gear, 50 ps cap, charge tolerance 1e-13 C | 41 | 61 ps |
+
+A charge tolerance of 1e-13 C also moved the threshold that the conversion bench's
+search finds for code 48 by 0.04 LSB at typical, so no looser setting is used. The
+searches run at a 50 ps cap and the timed conversions at 10 ps.
+
+A deck with a bridge makes ngspice cut trtol from 7 to 1, and the co-simulated benches
+set xtrtol to 7 to keep the default. Two scratch runs of the wake bench at typical, one
+at each setting, found the same trims (31 for all six), the same wake time (242.4 ns)
+and the same first codes and errors; nbias at the end of the bias wait was 0.57 % and
+0.51 % from final, and trtol 1 took 45.3 CPU minutes against 21.5. The offset and
+codewidth benches have not been compared.
 
 ## Documents
 
