@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 from spenra import deck
 from spenra.bench import Converter, cosim_session, environment, logic_level
-from spenra.converter import wake_figures
+from spenra.converter import ideal_codes, wake_figures
 from spenra.measure import LSB, crossing_time, read_wrdata
 from spenra.session import SimulationError
 
@@ -47,20 +47,25 @@ def main():
     slot_levels = [levels[slot] for slot in range(1, len(captures) + 1)]
     data = read_wrdata(os.path.join(directory, "wake.txt"), VECTORS)
     time = data["time"]
+
+    # the trims and first codes are printed ahead of the figures, so that a failed wake
+    # shows them too
+    found = [int(np.interp(captures[-1], time, data[trim]) > vdd / 2) for trim in TRIMS]
+    trims = [sum(found[6 * lane + bit] << bit for bit in range(6)) for lane in range(6)]
+    ideals = ideal_codes(slot_levels)
+    valid = [index for index, flag in enumerate(flags) if flag][:CODES]
+    print("trim codes after the search: " + " ".join(str(code) for code in trims))
+    print("first valid codes (error): " + " ".join(f"{codes[index]} ({codes[index] - ideals[index]:+d})"
+                                                   for index in valid))
     try:
         release = crossing_time(time, data["v(pd)"], vdd / 2, "fall")
-        wake, worst, errors = wake_figures(release, captures, codes, slot_levels, flags)
+        wake, worst, _ = wake_figures(release, captures, codes, slot_levels, flags)
         bias_end = crossing_time(time, data["v(cal)"], vdd / 2, "rise")
     except ValueError as error:
         raise SystemExit(f"wake: {error}")
 
     final = np.mean(data["v(xadc.nbias)"][time > time[-1] - 10e-9])
     at_end = np.interp(bias_end, time, data["v(xadc.nbias)"])
-    found = [int(np.interp(captures[-1], time, data[trim]) > vdd / 2) for trim in TRIMS]
-    trims = [sum(found[6 * lane + bit] << bit for bit in range(6)) for lane in range(6)]
-    valid = [index for index, flag in enumerate(flags) if flag][:CODES]
-    print("trim codes after the search: " + " ".join(str(code) for code in trims))
-    print("first valid codes: " + " ".join(f"{codes[index]} ({errors[index]:+d})" for index in valid))
     print(f"nbias {at_end:.4f} V at the end of the bias wait ({(bias_end - release) * 1e9:.1f} ns after "
           f"the release), {final:.4f} V at the end of the run")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -303,14 +303,16 @@ in the README and the block benches.
    * - R5, R6
      - Built. The power-down row is open at 10.9 uA (leakage bench).
    * - R7
-     - Changed. The unit capacitor is 1.82 um square with no fixed capacitor, and the
-       conversion bench at typical puts every transition within 0.21 LSB of ideal.
+     - Changed. The unit capacitor is 2.27 um square (8.1 fF) with no fixed
+       capacitor; the six clock-to-plate capacitors take the place of the fixed
+       part.
    * - R8, C8, D5
      - Open. A conversion costs about 30 CPU seconds, and the wake, offset and
        codewidth runs exceed 20 CPU minutes.
    * - R10, C5
-     - Met at every corner in the trim bench. The mismatch run that shows
-       monotonicity has not been run.
+     - Met at every corner in the trim bench with the top two bits as three
+       thermometer segments. The mismatch run that shows monotonicity has not been
+       run.
    * - R11, S5
      - The sampler rows are open at fast_cold (1.52 V). Stress in the sine and wake
        benches is not measured.
@@ -326,7 +328,7 @@ in the README and the block benches.
        cells and the start.
    * - C2, D3
      - Built. The start bench shows ck1 after the turn-off at every corner, but the
-       start is 0.38 ns (conversion) and 0.48 ns (calibration) at slow_cold.
+       start is 0.41 ns at slow_cold (0.42 ns in the whole converter).
    * - C3, D2
      - Open. At typical the top plates are 0.3 to 0.6 LSB from settled at ck2.
    * - C4
@@ -334,14 +336,18 @@ in the README and the block benches.
        of final at 40 ns only at the fast corners (2.95 % at slow_hot).
    * - C6
      - Built. The ready bench shows that two sagging outputs do not fire the next
-       clock. The ready delay is 0.16 to 0.19 ns at slow_cold in the block bench.
+       clock at every corner. The ready delay at slow_cold is 0.17 ns in the block
+       bench and 0.21 to 0.23 ns in the whole converter (0.35 ns for bit 1).
    * - C7
      - Built. The wake bench times the first valid code within 1 LSB.
    * - C9
-     - The quartered-step run at slow_cold is not possible while no conversion
-       finishes there. See the README for the run at typical.
+     - Done at slow_cold in a scratch run of two conversions: quartering the step
+       from 10 ps to 2.5 ps moved each spare by 6 ps (0.313 to 0.319 ns and 0.336 to
+       0.342 ns).
    * - C10
-     - Open. The common mode falls 0.19 V through a conversion at typical.
+     - Built. A 16 fF capacitor from each comparator's clock to each top plate holds
+       the common mode within +13 mV (slow_cold) and -33 mV (fast_hot) of its value
+       at ck1 in scratch runs of the whole converter.
    * - C11
      - Built (5 ps bridge delays).
    * - C12

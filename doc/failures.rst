@@ -399,6 +399,17 @@ lower. The sizes went back, and the tail of the step at slow_cold draws about th
 times the current that the plate's capacitance accounts for, which is not explained
 yet.
 
+The benches read the previous code at the slow corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The converter benches read the code register 0.4 ns after the source's rising edge,
+but at slow_cold and slow_hot its outputs settle about 0.53 ns after it (0.10 ns in the
+clk pin's buffer, then the register clock and the flops), so every code was read one
+conversion late. The wake found no valid code within 1 LSB although each code matched
+the level before it, and the conversion bench's searches saw codes out of order. The
+benches now read 0.65 ns after the edge and set the next input at that moment, still
+before the samplers turn on at the slow corners.
+
 The trim bench left a comparator undecided at slow_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -14,32 +14,22 @@ Trim DAC bench
 ``benches/trim.sp`` is a plain deck with its script ``benches/trim_post.py``.
 It holds four copies of one slice's comparator and trim DAC, with the trim
 codes 0, 31, 32 and 63 set by kit tie cells. Each copy has its own ``bias``
-block fed with 10 uA from the kit PMOS mirror of the bench fixture, so that
-each trim DAC kicks its bias as it would alone. Each comparator is clocked
-through a kit ``sg13g2_inv_4`` from the kit-buffered 200 MHz clock, and fires
-on the falling clock edge. Its inputs sit on 480 fF ``cap_cmim`` loads, one
-top plate's worth, driven through 1 kohm from vcm (0.7 V) plus a differential
-level. Each output carries about 8 fF of ``cap_cmim``.
+block fed with 10 uA from the kit PMOS mirror of the bench fixture. Each
+comparator is clocked through a kit ``sg13g2_inv_4`` and sits on two 480 fF
+``cap_cmim`` plates, one top plate's worth, which a bench switch with a lifted
+gate samples from 50 ohm sources at vcm (0.7 V) plus half the differential
+level a side. Its outputs carry 15 fF on dp and dn and 8 fF on dpb and dnb.
 
-The threshold of each copy is found by a narrowing search in the deck's
-control section. A run decides nine equal levels across a window, one every
-two clock periods, the first at 94 ns once the bias has settled at every
-corner. Each level is set 3 ns after the decision before it, so that a slow
-decision near the threshold ends undisturbed, and the outputs are read 2.9 ns
-after the falling clock edge. The next window spans the two levels around the first decision of 1,
-widened a side by a quarter step and by 0.5 % of the threshold. The second
-term covers the bias, which at slow_hot is still settling to that 0.5 % when
-the first levels are decided, and so moves the large thresholds of codes 0
-and 63 by more than a step between runs. The first window is -8 to +8 LSB, and five
-runs bring the level step down to 0.0025 LSB (46 uV). Finer steps are not
-used, because single decisions scatter by 20 to 50 uV at slow_hot. Each level
-follows a decision forced to 0 by an input 1 LSB lower, because the comparator
-with its trim DAC keeps a trace of its last decision of about 50 uV, which
-otherwise makes the decisions alternate. The deck writes every level and both
-outputs to ``trim_search.txt``. The script checks that each run of each code
-brackets its threshold with a decision at every level, and takes the
-threshold from the last run as the 50 % point of its decisions. The step is
-then known to about 0.003 LSB, and the range to about 0.01 LSB.
+Every transient runs the same history: a first decision at -4 LSB from 0.2 ns,
+1.5 ns of reset from 1.0 ns, the level sampled from 1.1 ns, and the measured
+decision on the clock edge at 2.5 ns, read at 4.45 ns. The threshold of each
+copy is found by bisection in the deck's control section, ten halvings with
+all four codes in one transient a halving. The windows are +-80 mV for codes 0
+and 63 and +-10 mV for codes 31 and 32, so the last step is 0.16 mV
+(0.008 LSB) and 0.02 mV (0.001 LSB). The deck writes every level and both
+outputs to ``trim_search.txt``. The script stops unless every halving decided,
+and takes each threshold halfway between the highest level decided 0 and the
+lowest decided 1, which must lie above it.
 
 ========================= ===================================================
 Figure                    Definition
@@ -78,10 +68,10 @@ only the offset that the search leaves. The inputs come through 50 ohm and chang
 track.
 
 The bench searches transitions 15, 16, 31, 32, 47 and 48 together. Each window is the
-ideal transition +-1.5 LSB. The first round converts both ends of every window, and
+ideal transition +-1.0 LSB. The first round converts both ends of every window, and
 the bench exits with an error unless the low end gives a code below the transition and
 the high end a code at or above it. Each later round converts the middle of every
-bracket still wider than 0.02 LSB, and converts a middle shared by two brackets once.
+bracket still wider than 0.04 LSB, and converts a middle shared by two brackets once.
 Every code narrows every bracket, so the end of one window can halve its neighbour's.
 The bench stops with an error if two conversions give codes out of the order of their
 inputs, or if the brackets are still open after 12 rounds. A transition is the middle

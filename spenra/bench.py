@@ -4,7 +4,11 @@ from spenra import deck
 from spenra.measure import LSB
 from spenra.session import Session, SimulationError
 
-READ_AFTER = 0.4e-9
+# the code register's outputs settle about 0.53 ns after the source's rising edge at the
+# slow corners (the clk pin's buffer, the register clock and the flops' clock to q), and
+# 0.4 ns read the previous conversion's code there; the next input is set at the same
+# time, still before the samplers turn on at the slow corners
+READ_AFTER = 0.65e-9
 
 
 def logic_level(name, value, vdd):
@@ -36,7 +40,7 @@ def cosim_session(directory, header, netlist, name, title, slots, step, xtrtol, 
 
 
 class Converter:
-    # one conversion a period: the input moves 1.1 ns before the sampling edge of the
+    # one conversion a period: the input moves 0.85 ns before the sampling edge of the
     # next slot, and the code is read from the register once the edge that ends that
     # conversion has captured it
     def __init__(self, session, vdd, slot=0):

@@ -153,11 +153,13 @@ and reltol 1e-4:
 
 A charge tolerance of 1e-13 C also moved the threshold that the conversion bench's
 search finds for code 48 by 0.04 LSB at typical, so no looser setting is used. The
-searches run at a 50 ps cap and the timed conversions at 10 ps.
+searches run at a 50 ps cap and the timed conversions at 10 ps. Quartering that 10 ps
+step moved each spare by 6 ps in a scratch run of two conversions at slow_cold (0.313
+to 0.319 ns and 0.336 to 0.342 ns), with the codes unchanged.
 
 A deck with a bridge makes ngspice cut trtol from 7 to 1, and the co-simulated benches
 set xtrtol to 7 to keep the default. Two scratch runs of the wake bench at typical, one
-at each setting, found the same trims (31 for all six), the same wake time (242.4 ns)
+at each setting, on the second cut's circuits with the present trim DAC, found the same trims (31 for all six), the same wake time (242.4 ns)
 and the same first codes and errors; nbias at the end of the bias wait was 0.57 % and
 0.51 % from final, and trtol 1 took 45.3 CPU minutes against 21.5. The offset and
 codewidth benches have not been compared.
