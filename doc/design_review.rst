@@ -295,20 +295,21 @@ in the README and the block benches.
    * - Id
      - Status
    * - R1, R2, R3, R9
-     - Built. R3 and R9 pass the logic bench. R1 and R2 are covered at typical only,
-       by the conversion and wake benches.
+     - Built. R3 and R9 pass the logic bench. R1 and R2 are covered by the wake
+       bench at every corner and the offset bench's mismatch run.
    * - R4, D4
-     - Built (the fallback is enabled while hold is high). The offset bench that prints
-       the sixth decision time does not finish in its 20 minutes.
+     - Built (the fallback is enabled while hold is high). In the whole run the offset
+       bench puts the sixth decision 2.95 to 3.03 ns after the falling edge at
+       slow_hot and about 1.2 ns at fast_cold.
    * - R5, R6
-     - Built. The power-down row is open at 10.9 uA (leakage bench).
+     - Built. The power-down row is open at 12.3 uA (powerdown bench, fast_hot).
    * - R7
      - Changed. The unit capacitor is 2.27 um square (8.1 fF) with no fixed
        capacitor; the six clock-to-plate capacitors take the place of the fixed
        part.
    * - R8, C8, D5
-     - Open. A conversion costs about 30 CPU seconds, and the wake, offset and
-       codewidth runs exceed 20 CPU minutes.
+     - Open. The whole run took 636 CPU minutes; a conversion costs about 20 CPU
+       seconds, and the codewidth runs and four offset samples exceed 20 minutes.
    * - R10, C5
      - Met at every corner in the trim bench with the top two bits as three
        thermometer segments. The mismatch run that shows monotonicity has not been
@@ -319,27 +320,32 @@ in the README and the block benches.
    * - R12, S2
      - Built. The capture bench passes its four cases at every corner.
    * - S1, S3
-     - Built. The codewidth bench does not finish in its 20 minutes.
+     - Built. The codewidth bench gives the widths at four corners; at slow_hot its
+       window check stops it.
    * - S4
-     - Built. The conversion bench found all six thresholds at typical.
+     - Built. The conversion bench found all six thresholds at typical and the fast
+       corners; at the slow corners two searches did not close.
    * - C1, D1
-     - Open. Met at typical and the fast corners (1.26 to 1.89 ns of spare); at
-       slow_cold the chain is up to 0.3 ns longer than the window, mostly in the ready
-       cells and the start.
+     - Open. Met at typical and the fast corners (1.52 to 2.14 ns of spare); at the
+       slow corners the stage table leaves 0.26 and 0.30 ns, short mostly in the start
+       (0.42 ns) and bit 1's ready (0.35 ns).
    * - C2, D3
      - Built. The start bench shows ck1 after the turn-off at every corner, but the
        start is 0.41 ns at slow_cold (0.42 ns in the whole converter).
    * - C3, D2
-     - Open. At typical the top plates are 0.3 to 0.6 LSB from settled at ck2.
+     - Open. The dac bench reads bit 2 1.0 to 1.8 LSB from its step at ck3 while the
+       whole converter at slow_cold reads 0.08 to 0.25 LSB; the plates take up to
+       0.98 ns to return to rest, which leaves a memory at the slow corners.
    * - C4
      - Open. The path passes at least 9.83 uA at every corner, but nbias is within 1 %
-       of final at 40 ns only at the fast corners (2.95 % at slow_hot).
+       of final at 40 ns only at the fast corners (2.75 % at slow_hot).
    * - C6
      - Built. The ready bench shows that two sagging outputs do not fire the next
        clock at every corner. The ready delay at slow_cold is 0.17 ns in the block
        bench and 0.21 to 0.23 ns in the whole converter (0.35 ns for bit 1).
    * - C7
-     - Built. The wake bench times the first valid code within 1 LSB.
+     - Met. The wake bench times the first valid code within 1 LSB: 237 to 252 ns,
+       and the first eight codes within 1 LSB, at every corner.
    * - C9
      - Done at slow_cold in a scratch run of two conversions: quartering the step
        from 10 ps to 2.5 ps moved each spare by 6 ps (0.313 to 0.319 ns and 0.336 to

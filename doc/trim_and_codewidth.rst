@@ -90,26 +90,26 @@ The specification holds the three widths within 0.5 LSB of ideal. The gain
 is printed for the plan's 3 % bound and gates nothing. The agreement of these
 widths with the model is not printed, because the model is not built.
 
-A wake takes 60 to 70 conversions and the search about 60 more, and a conversion of
-the whole converter costs about 30 CPU seconds, so the bench does not finish inside
-its 20 minutes at any corner.
+A wake takes about 50 conversions and the search 42 more, and a conversion of the
+whole converter costs about 20 CPU seconds, so a run takes 30 to 40 CPU minutes, over
+the 20 allowed to one run.
 
 Results
 -------
 
-The trim figures below come from the trim bench, run with ``signoff sim`` at each
-corner on the circuits of this revision; the whole run of the README gave the same
-step and range at every corner. Thresholds are in mV of differential input,
-and sigma is the computed offset sigma of pair and latch.
+The trim figures below come from the trim bench in the whole run of the README
+(commit b9b3c6b), with the top two bits as three thermometer segments. Thresholds
+are in mV of differential input, and sigma is the computed offset sigma of pair and
+latch.
 
 ========== ======== ======== ======== ======== ======== ========== =========== ==============
 Corner     Code 0   Code 31  Code 32  Code 63  Sigma    step_lsb   range_lsb   range_sigmas
 ========== ======== ======== ======== ======== ======== ========== =========== ==============
-typical    +40.86   +0.95    -0.95    -41.17   3.87     0.1010     4.375       10.60
-slow_hot   +37.73   +0.69    -0.69    -38.20   4.26     0.0740     4.050       8.91
-slow_cold  +58.05   +0.93    -0.95    -58.52   3.80     0.1000     6.217       15.35
-fast_cold  +41.17   +1.12    -1.12    -42.42   3.71     0.1198     4.458       11.27
-fast_hot   +51.80   +0.85    -0.85    -51.80   4.04     0.0906     5.525       12.82
+typical    +41.48   +0.97    -0.97    -41.80   3.87     0.1031     4.442       10.76
+slow_hot   +38.36   +0.71    -0.71    -38.83   4.26     0.0760     4.117       9.05
+slow_cold  +58.36   +0.95    -0.97    -58.83   3.80     0.1021     6.250       15.43
+fast_cold  +41.33   +1.12    -1.12    -42.58   3.71     0.1198     4.475       11.31
+fast_hot   +52.11   +0.87    -0.87    -52.27   4.04     0.0927     5.567       12.91
 ========== ======== ======== ======== ======== ======== ========== =========== ==============
 
 Code 63 reads as a positive input at every corner. The step meets the plan's bound at

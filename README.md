@@ -21,67 +21,68 @@ common mode.
  pd --> pd gate, bias, sequencer reset         dout --> [sequencer] --> trim[35:0], cal, hold, valid
 ```
 
-This is the second cut of the circuit. The chain was rebuilt for the slow_cold
-budget: comparator 1 fires from the switch gates once the samplers (or, in
-calibration, the shorting switches) are off, each ready cell is a double
-pass-transistor XNOR on the comparator's buffered outputs with an RS reset and its own
-clock driver, the DAC's predrivers have a fan-out of about four with hold gating on
-shared rails, the DAC rests while the samplers track, and the code register reads
-each comparator against a deadline. The converter meets its spare, wake time and
-first-code error at typical and at the fast corners. At slow_cold the chain is still
-up to 0.3 ns longer than the window, the sampler misses its time constant at the slow
-corners and its stress limit at fast_cold, and one conversion of the whole converter
-costs about 30 CPU seconds, so the offset and codewidth benches do not finish inside
-a bench's time. signoff/pending lists every open row and part with its reason.
+This is the third cut of the circuit. Comparator 1 fires from the switch gates once the
+samplers (or, in calibration, the shorting switches) are off, each ready cell is a
+double pass-transistor XNOR on the comparator's buffered outputs with an RS reset and
+its own clock driver, and the code register reads each comparator against a deadline.
+A 16 fF capacitor from each comparator's clock to each top plate returns the charge
+that the comparator's input pair takes from the plates as it fires, so the top-plate
+common mode holds through the conversion, and the DAC unit grew to 8.1 fF with its
+drivers so that the plate stays 96 Cu with 62 Cu switched. The trim DAC switches its
+top two bits as three thermometer segments of 16 units. The open rows are listed in
+signoff/pending with their reasons.
 
 ## Results
 
 Figures come from the schematic netlists (the slice is not drawn yet). The whole run
-is `.ci/run` in a fresh clone of commit 930a22a, whose `signoff run
-signoff/spenra.toml` ended SIGNOFF OPEN. The slow_cold stage figures come from a
-scratch run of five conversions on the same circuits, since no conversion bench
-finishes there.
+is `.ci/run` in a fresh clone of commit b9b3c6b, whose `signoff run
+signoff/spenra.toml` ended SIGNOFF OPEN in 97 minutes.
 
-| Row | Limit | Figure | Corner | Run | Status |
-|---|---|---|---|---|---|
-| conversion_spare | at least 0.4 ns | 1.26 ns typical, 1.85 ns fast_cold, 1.89 ns fast_hot | all | whole run | open |
-| conversion_spare | at least 0.4 ns | the sixth decision up to 0.29 ns after the capture | slow_cold | scratch run | open |
-| wake_time | at most 600 ns | 237 ns typical, 242 ns fast_cold, 237 ns fast_hot | all | whole run | open |
-| function_corners | at most 1 LSB | 1 LSB typical and fast; at both slow corners no valid code within 1 LSB | all | whole run | open |
-| function_typical | at most 1.0 LSB | 0.55 LSB | typical | whole run | met |
-| power | at most 2.0 mW | 1.51 mW | typical | whole run | met |
-| powerdown_current | at most 3 uA | 11.6 uA | fast_hot | whole run | open |
-| residual_offset, code widths | | no figure, the benches do not finish in 20 minutes | | whole run | open |
-| dnl, missing_codes, sndr, model_agreement | | model not built | | | open |
-| logic_bench, logic_reset, flow rows | | 0, 0, 0.417 ns, 0.065 ns, 0 | | whole run | met |
+| Row | Limit | Figure | Corner | Status |
+|---|---|---|---|---|
+| conversion_spare | at least 0.4 ns | 1.52 ns typical, 2.14 ns fast_cold, 1.98 ns fast_hot | all | open |
+| conversion_spare | at least 0.4 ns | 0.26 ns slow_cold and 0.30 ns slow_hot in the stage table; the searches of transitions 32 and 48 did not close, so the bench gave no figure | slow | open |
+| wake_time | at most 600 ns | 237 to 252 ns | all | met |
+| function_corners | at most 1 LSB | 0 LSB typical, 1 LSB at the other corners | all | met |
+| function_typical | at most 1.0 LSB | 0.78 LSB | typical | met |
+| power | at most 2.0 mW | 1.86 mW | typical | met |
+| powerdown_current | at most 3 uA | 12.3 uA | fast_hot | open |
+| residual_offset | at most 0.15 LSB | slow_hot 0.03 to 0.16 LSB (one of six over); fast_cold 0.16 to 0.78 LSB, and one sample with a comparator beyond 1.5 LSB | slow_hot, fast_cold | open |
+| code_width_low, mid, high | 0.5 to 1.5 LSB | typical 1.22, 0.97, 0.78; fast_cold 1.13, 0.94, 0.81; fast_hot 1.22, 0.91, 0.72; slow_cold 1.72, 0.69, 0.81; slow_hot no figure | all | open |
+| dnl, missing_codes, sndr, model_agreement | | model not built | | open |
+| logic_bench, logic_reset, flow rows | | 0, 0, 0.417 ns, 0.065 ns, 0 | | met |
 
 The project's own rows hold the plan's block budgets.
 
 | Row | Limit | Figure over the five corners | Status |
 |---|---|---|---|
-| sampler_tau | at most 100 ps | 82.7 to 166.1 ps (110 typical, 156 and 166 slow) | open |
-| sampler_settle | at most 1.0 ns | 0.74 to 1.68 ns | open |
-| sampler_sfdr | at least 48 dB | 44.7 to 49.9 dB | open |
-| sampler_vgs, vgd, vds | at most 1.32 V | 1.52, 1.48 and 1.52 V at fast_cold | open |
-| trim_step | 0.055 to 0.12 LSB | 0.074 to 0.120 LSB | met |
-| trim_range | at least 5 sigma | 8.9 to 15.3 sigma | met |
+| sampler_tau | at most 100 ps | 111 to 204 ps (147 typical) | open |
+| sampler_settle | at most 1.0 ns | 0.86 to 1.73 ns | open |
+| sampler_sfdr | at least 48 dB | 43.6 to 50.5 dB (below at the fast corners) | open |
+| sampler_vgs, vgd, vds | at most 1.32 V | 1.53, 1.50 and 1.53 V at fast_cold | open |
+| trim_step | 0.055 to 0.12 LSB | 0.076 to 0.120 LSB | met |
+| trim_range | at least 5 sigma | 9.1 to 15.4 sigma | met |
 | capture_deadlines | 0 cases | 0 | met |
 | bias_path_current | at least 9.8 uA | 9.83 to 10.25 uA | met |
-| bias_settle | at most 1 % | 0.72 % fast, 1.26 % typical, 2.43 % slow_cold, 2.95 % slow_hot | open |
+| bias_settle | at most 1 % | 0.61 to 2.75 % (over at typical and the slow corners) | open |
 | bias_power | at most 50 uW | 38 uW | met |
 
-At typical the conversion bench's stage table gives a start of 258 ps, decisions of
-217 to 219 ps at 0.1 LSB for comparator 1, ready delays of 240 ps for bit 1 (with its
-settling replica) and 144 to 149 ps for the others, transition 32 at -0.09 LSB and
-transitions 48, 40, 36, 34 and 33 at 15.91, 8.11, 3.94, 1.87 and 0.79 LSB. The top
-plates are still 0.5 to 0.6 LSB from their settled value at ck2 near transition 32,
-and their common mode falls from 0.66 V to 0.47 V through a conversion. With the step
-of the timed conversions quartered (10 ps to 2.5 ps) in a scratch run of the bench's
-first conversions at typical, every spare moved by 6 to 9 ps. At slow_cold the scratch
-run gives a start of 0.41 ns, ready delays of 0.39 ns for bit 1 and 0.25 ns for the
-others, and comparator 1 reads -0.2 LSB as a 1.
+At typical the conversion bench's stage table gives a start of 269 ps, decisions of
+224 ps at 0.1 LSB for comparator 1, ready delays of 231 to 234 ps for bit 1 (with its
+settling replica) and 134 to 146 ps for the others, and the top-plate common mode
+within 11 mV of 0.689 V through every conversion. At slow_cold the start is 0.42 ns,
+the ready delays 0.35 ns for bit 1 and 0.21 to 0.23 ns for the others, and comparator
+1 takes 0.37 to 0.47 ns at 0.1 LSB. At both slow corners the same input converts
+differently after different codes (the search of transition 32 saw -0.14 LSB give 31
+after -0.34 LSB, with the threshold found near -0.24 LSB), so the searches of
+transitions 32 and 48 did not close; signoff/pending lists this as conversion_memory.
+At fast_cold the residual offsets are several trim steps wide, which points at a
+difference between the calibration and conversion conditions there (the sampler's
+pedestal is about 20 mV larger than the shorting switches' at the fast corners); this
+has not been traced.
 
-After a wake the sequencer left every trim at 31 at typical and at the fast corners.
+After a wake the sequencer left every trim at 31 at typical and the fast corners and
+at 32 at the slow corners.
 
 ## Sign-off
 
@@ -116,25 +117,24 @@ are close.
 
 | Bench | Deck or script | Corners | Minutes a run | Minutes in all |
 |---|---|---|---|---|
-| conversion | benches/conversion.py, a threshold search of 38 to 45 conversions at a 50 ps step, then 14 timed conversions at 10 ps | all | 25.5 to 27.8; 29.5 and 29.8 at the slow corners, stopped at 30 | 140 |
-| wake | benches/wake.py with the sequencer in Icarus, until eight valid codes | all | 24.6 typical, 29.1 and 25.9 fast; 24.0 and 23.9 slow, ended without a valid code | 128 |
-| offset | benches/offset.py with the sequencer, search then an adaptive readout | slow_hot, fast_cold, 6 samples | 19.5 to 20.0, stopped at 20 | 237 |
-| codewidth | benches/codewidth.py, trim search then bisection of six transitions | all | 19.8 to 20.0, stopped at 20 | 100 |
-| sine | benches/sine.sp, 40 conversions of a -0.5 dBFS 95 MHz sine | typical | 17.8 | 18 |
-| bias | benches/bias.sp, six trim DACs on one bias | all | 5.0 to 5.5 | 26 |
-| trim | benches/trim.sp, one comparator with its trim DAC at four codes | all | 1.7 to 2.3 | 10 |
-| sampler, capture, powerdown | block benches | all, powerdown fast_hot | 1.0 to 2.6 | 14 |
-| logic, flow | Icarus, and ORFS on sg13g2_stdcell | one | 0.0 and 2.9 | 3 |
+| conversion | benches/conversion.py, six idle slots while the bias boost ends, a threshold search of 38 to 64 conversions at a 50 ps step, then 14 timed conversions at 10 ps | all | 18.8 to 20.3; 26.5 and 23.9 at the slow corners | 109 |
+| wake | benches/wake.py with the sequencer in Icarus, until eight valid codes | all | 16.1 to 19.0 | 86 |
+| offset | benches/offset.py with the sequencer, search then an adaptive readout of 9 to 28 conversions | slow_hot, fast_cold, 6 samples | 16.2 to 17.1 slow_hot, 18.9 to 27.5 fast_cold | 236 |
+| codewidth | benches/codewidth.py, trim search then bisection of six transitions in 42 conversions | all | 29.8 to 39.6; 18.6 at slow_hot, which stopped at its window check | 156 |
+| sine | benches/sine.sp, 40 conversions of a -0.5 dBFS 95 MHz sine | typical | 13.0 | 13 |
+| bias | benches/bias.sp, six trim DACs on one bias | all | 3.1 to 3.4 | 16 |
+| trim | benches/trim.sp, one comparator with its trim DAC at four codes | all | 1.0 to 1.2 | 6 |
+| sampler, capture, powerdown | block benches | all, powerdown fast_hot | 0.9 to 1.7 | 11 |
+| logic, flow | Icarus, and ORFS on sg13g2_stdcell | one | 0.0 and 2.3 | 2 |
 
-The benches add up to about 675 CPU minutes, against the 360 that the whole run may
-take, and most of it is spent in runs that end at their time-outs. The whole `.ci/run`
-took 90 minutes of wall time on eight cores. The shell's own count, 272 CPU minutes,
-leaves out the ngspice runs that signoff stopped at their time-outs, so it is not the
-figure. A conversion of the whole converter costs about 30 CPU seconds at a 50 ps step,
-about twice the first cut's, because the trim DACs, the kit flops of the capture block
-and the wider devices add up to about 1900 transistors. The block benches of the
-comparator, ready cell, DAC, start and leakage carry no row, so `signoff run` skips
-them; `signoff sim` runs them.
+The benches add up to about 636 CPU minutes (the shell counted 637), against the 360
+that the whole run may take, and the codewidth runs and four offset samples exceed the
+20 minutes allowed to one run. The whole `.ci/run` took 97 minutes of wall time on
+eight cores. A conversion of the whole converter costs about 20 CPU seconds at a 50 ps
+step. The trim DAC's two-bit thermometer took 52 transistors out of each slice, about
+300 in all, which cut a scratch deck of three conversions from 89 to 73 CPU seconds.
+The block benches of the comparator, ready cell, DAC, start and leakage carry no row, so
+`signoff run` skips them; `signoff sim` runs them.
 
 ### Step control
 
