@@ -42,6 +42,7 @@ xlow_p low copy vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6
 xlow_n low copy vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xopen_p open copy vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.2p ad=1.05p ps=8.4u pd=5.7u
 xopen_n open copy vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* 6 um, so that open rises within the start budget on ck1's nand input at slow_cold
 * open is high whenever boost is down; the clock generator gates it with its own
 * release, so the blocked port is left without a device here
 .ends caldrive

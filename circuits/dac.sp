@@ -6,10 +6,9 @@ xholdb_n holdb hold vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=
 xholdb_p holdb hold vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
 xholdd_n holdd holdb vss vss sg13_lv_nmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
 xholdd_p holdd holdb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
-* the footer and header grew threefold with the first stages, so hold now drives only
-* these inverters and about 4 um of hold devices, 20 fF, where the bare header left the
-* rest gate in the core 0.9 ns to fall at slow_cold and the rails still at vdd when
-* comparator 1 decided
+* hold drives only this inverter pair and about 4 um of hold devices, 20 fF, since the
+* bare header on the pin left the core's rest gate 0.9 ns late at slow_cold; holdd's
+* 6 um nmos pulls the 90 um header on as hold rises, and its pmos only releases it
 xfooter quiet holdb vss vss sg13_lv_nmos w=60u l=0.13u ng=24 as=12.15p ad=11.4p ps=74.72u pd=69.12u
 xfooter_hold quiet holdb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xheader still holdd vdd vdd sg13_lv_pmos w=90u l=0.13u ng=36 as=17.85p ad=17.1p ps=109.3u pd=103.7u
