@@ -1,4 +1,4 @@
-bias start-up after power-down, six trim dacs at code 32 with their clocks running
+bias start-up after power-down, six trim dacs at code 32 on the switched supply with their clocks running
 .include fixture.sp
 .param vcm=0.7 lsb=18.75m wake=30n
 
@@ -15,6 +15,10 @@ xpower pd power vbench 0 sg13g2_buf_1
 
 * block under test
 xbias vddbias 0 ibias pd nbias bias
+
+* the slices' switched supply, as in adc_core
+xref vrefp vcmref bench_references
+xswitches vbench 0 pd vrefp vddcore vrefcore awake awakeb power
 
 * unit replica
 vunit unitdrain 0 0.5
@@ -40,12 +44,12 @@ xloadpb dpb 0 cap_cmim w=2.25u l=2.25u
 xloadnb dnb 0 cap_cmim w=2.25u l=2.25u
 * the ready cell's and dac predrivers' gates, as in the trim bench
 .ends
-xs1 vbench clk topp topn nbias lo hi bench_slice
-xs2 vbench clk topp topn nbias lo hi bench_slice
-xs3 vbench clk topp topn nbias lo hi bench_slice
-xs4 vbench clk topp topn nbias lo hi bench_slice
-xs5 vbench clk topp topn nbias lo hi bench_slice
-xs6 vbench clk topp topn nbias lo hi bench_slice
+xs1 vddcore clk topp topn nbias lo hi bench_slice
+xs2 vddcore clk topp topn nbias lo hi bench_slice
+xs3 vddcore clk topp topn nbias lo hi bench_slice
+xs4 vddcore clk topp topn nbias lo hi bench_slice
+xs5 vddcore clk topp topn nbias lo hi bench_slice
+xs6 vddcore clk topp topn nbias lo hi bench_slice
 cwire nbias 0 30f
 * about 300 um of nbias wire across the six slices
 

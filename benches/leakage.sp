@@ -6,7 +6,7 @@ power-down current of each block, adc_core's connections with a supply meter on 
 * supplies and bench sources
 vdd vdd 0 pwl(0 0 2n {vdd})
 vbench vbench 0 pwl(0 0 2n {vdd})
-xref vrefpin vcm bench_references
+xref vrefsource vcm bench_references
 xbias vbench ibiasm bench_bias
 vpin ibiasm ibias 0
 xclk vbench clk bench_clock
@@ -15,31 +15,34 @@ xpd pd hi vbench 0 sg13g2_buf_1
 rsp vcm vinp 50
 rsn vcm vinn 50
 
-* supply meters
-vmclockgen vdd vddclockgen 0
-vmkit vdd vddkit 0
-vmsamplerp vdd vddsamplerp 0
-vmsamplern vdd vddsamplern 0
-vmcaldrive vdd vddcaldrive 0
-vmdac vdd vdddac 0
-vmvrefp vrefpin vrefp 0
+* supply meters, the power block and the bias on vdd and the rest on the switched supply
+vmpower vdd vddpower 0
 vmbias vdd vddbias 0
-vmslice1 vdd vddslice1 0
-vmslice2 vdd vddslice2 0
-vmslice3 vdd vddslice3 0
-vmslice4 vdd vddslice4 0
-vmslice5 vdd vddslice5 0
-vmslice6 vdd vddslice6 0
-vmcapture vdd vddcapture 0
+vmvrefp vrefsource vrefpin 0
+vmclockgen vddcore vddclockgen 0
+vmkit vddcore vddkit 0
+vmsamplerp vddcore vddsamplerp 0
+vmsamplern vddcore vddsamplern 0
+vmcaldrive vddcore vddcaldrive 0
+vmdac vddcore vdddac 0
+vmslice1 vddcore vddslice1 0
+vmslice2 vddcore vddslice2 0
+vmslice3 vddcore vddslice3 0
+vmslice4 vddcore vddslice4 0
+vmslice5 vddcore vddslice5 0
+vmslice6 vddcore vddslice6 0
+vmcapture vddcore vddcapture 0
+
+* power switches and power-on reset
+xpower vddpower 0 pd vrefpin vddcore vrefcore awake awakeb power
 
 * adc_core in power-down, cal, hold and every trim low as the sequencer leaves them
 xclock vddclockgen 0 clk pd lo openp openn lowc openc ck ckn blocked shold caltrack ck1 rst clockgen
-xpdb pdb pd vddkit 0 sg13g2_inv_1
 xsp vddsamplerp 0 shold vinp topp openp sampler
 xsn vddsamplern 0 shold vinn topn openn sampler
 xcd vddcaldrive 0 caltrack ckn blocked vcm boost lowc openc caldrive
 xhd holdd lo vddkit 0 sg13g2_buf_4
-xdac vdddac vrefp 0 holdd topp topn dp1 dp2 dp3 dp4 dp5 dn1 dn2 dn3 dn4 dn5
+xdac vdddac vrefcore 0 holdd topp topn dp1 dp2 dp3 dp4 dp5 dn1 dn2 dn3 dn4 dn5
 + dpb1 dpb2 dpb3 dpb4 dpb5 dnb1 dnb2 dnb3 dnb4 dnb5 decided1 settled dac
 xblock vddbias 0 ibias pd nbias bias
 xs1 vddslice1 0 ck1 topp topn vcm boost nbias lo lo lo lo lo lo rst holdd settled
@@ -54,12 +57,12 @@ xs5 vddslice5 0 ck5 topp topn vcm boost nbias lo lo lo lo lo lo rst holdd vddsli
 + dp5 dn5 dpb5 dnb5 ck6 decided5 slice
 xs6 vddslice6 0 ck6 topp topn vcm boost nbias lo lo lo lo lo lo rst holdd vddslice6
 + dp6 dn6 dpb6 dnb6 done decided6 slice
-xcapture vddcapture 0 ck rst holdd pdb ck1 ck2 ck3 ck4 ck5 ck6 dn1 dn2 dn3 dn4 dn5 dn6
+xcapture vddcapture 0 ck rst holdd awake ck1 ck2 ck3 ck4 ck5 ck6 dn1 dn2 dn3 dn4 dn5 dn6
 + dout0 dout1 dout2 dout3 dout4 dout5 capture
 * slices 2 to 6 take vdd on their settled input as in adc_core, here from their own meter
 
 * decoupling and estimated wire loads of adc_core
-xdr vrefp 0 cap_cmim w=30u l=30u m=6
+xdr vrefcore 0 cap_cmim w=30u l=30u m=6
 xdc vcm 0 cap_cmim w=30u l=30u m=2
 cwtp topp 0 25f
 cwtn topn 0 25f
@@ -76,10 +79,12 @@ cwb boost 0 8f
 
 .tran 50p 60n uic
 .control
-save v(vdd) v(ibias) i(vpin) i(vmclockgen) i(vmkit) i(vmsamplerp) i(vmsamplern) i(vmcaldrive)
+save v(vdd) v(vddcore) v(ibias) i(vpin) i(vmpower) i(vmclockgen) i(vmkit) i(vmsamplerp) i(vmsamplern) i(vmcaldrive)
 + i(vmdac) i(vmvrefp) i(vmbias) i(vmslice1) i(vmslice2) i(vmslice3) i(vmslice4) i(vmslice5)
 + i(vmslice6) i(vmcapture)
 run
+meas tran power avg i(vmpower) from=40n to=60n
+meas tran core avg v(vddcore) from=40n to=60n
 meas tran clockgen avg i(vmclockgen) from=40n to=60n
 meas tran kit avg i(vmkit) from=40n to=60n
 meas tran samplerp avg i(vmsamplerp) from=40n to=60n
@@ -97,6 +102,7 @@ meas tran slice4 avg i(vmslice4) from=40n to=60n
 meas tran slice5 avg i(vmslice5) from=40n to=60n
 meas tran slice6 avg i(vmslice6) from=40n to=60n
 meas tran capture avg i(vmcapture) from=40n to=60n
+let power_ua = power*1e6
 let clockgen_ua = clockgen*1e6
 let kit_cells_ua = kit*1e6
 let sampler_p_ua = samplerp*1e6
@@ -109,8 +115,12 @@ let ibias_pin_ua = pin*1e6
 let slices_ua = (slice1 + slice2 + slice3 + slice4 + slice5 + slice6)*1e6
 let slice_max_ua = 1e6*max(max(max(slice1, slice2), max(slice3, slice4)), max(slice5, slice6))
 let capture_ua = capture*1e6
-let vdd_ua = clockgen_ua + kit_cells_ua + sampler_p_ua + sampler_n_ua + caldrive_ua + dac_vdd_ua + bias_vdd_ua + slices_ua + capture_ua
+let core_ua = clockgen_ua + kit_cells_ua + sampler_p_ua + sampler_n_ua + caldrive_ua + dac_vdd_ua + slices_ua + capture_ua
+let vdd_ua = power_ua + bias_vdd_ua
 let total_ua = vdd_ua + dac_vrefp_ua + ibias_pin_ua
+echo "power_ua = $&power_ua"
+echo "core_v = $&core"
+echo "core_ua = $&core_ua"
 echo "clockgen_ua = $&clockgen_ua"
 echo "kit_cells_ua = $&kit_cells_ua"
 echo "sampler_p_ua = $&sampler_p_ua"

@@ -22,19 +22,23 @@ LOGIC_PERIODS = 8
 BITS = [f"v(d{index})" for index in range(5, -1, -1)]
 # 19 cycles in 40 samples at 200 MS/s
 WAVES = (f"sin({{vcm}} {AMPLITUDE / 2:.6g} {FIN:.6g} 0 0 0)", f"sin({{vcm}} {-AMPLITUDE / 2:.6g} {FIN:.6g} 0 0 0)")
-START, STOP = 7.5e-9, 207.5e-9
+# clock held low for six periods after the supply ramp, while the switched supply, the
+# register's power-on reset and the bias boost settle, so that the 40 periods measured
+# are steady conversion
+IDLE = 6
+START, STOP = 7.5e-9 + IDLE * deck.PERIOD, 207.5e-9 + IDLE * deck.PERIOD
 
 
 def core_run(directory, header, cells, vdd):
     # adc_core alone, trims at code 32; its supply power over the 40 converting periods
     text = deck.converter("sine conversion and supply power, adc_core with trims at code 32", header, cells,
-                          os.getcwd(), 208.5e-9, step="50p", waves=WAVES,
+                          os.getcwd(), STOP + 1e-9, step="50p", waves=WAVES, idle=IDLE,
                           saves=["v(clk)"] + BITS + ["v(vdd)", "v(vrefp)", "i(vdd)", "i(vib)", "i(v.xref.vref)"])
     path = os.path.join(directory, "sine.sp")
     with open(path, "w") as handle:
         handle.write(text)
     with Session(path, directory, log="sine.log") as session:
-        session.advance(208.5e-9)
+        session.advance(STOP + 1e-9)
         session.command("\n".join([
             f"meas tran supply avg v(vdd) from={START:.4e} to={STOP:.4e}",
             f"meas tran reference avg v(vrefp) from={START:.4e} to={STOP:.4e}",

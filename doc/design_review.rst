@@ -287,6 +287,54 @@ D1 to D6 the faults that a further reading found in the budgets that followed.
      - The kit's latch gate clocks the registers only during the search.
      - sine bench, power row; logic bench
 
+Review of the power switch
+--------------------------
+
+The power block, which switches every block but the bias off in power-down, was read
+by a reviewer with no part in it, who had the specification, the changed top level and
+the block netlists, and who checked its cases in scratch ngspice decks of the core. P1
+to P3 are what it found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - At 0.1 LSB above mid-scale with trims at 32, the sixth decision comes 32 ps
+       later at ss, -40 C, 1.08 V and 25 ps later at ss, 125 C, 1.08 V than without
+       the switch, since vddcore averages 1.077 V with a low of 1.072 V in each
+       conversion; the spare, already short, falls from 0.242 to 0.210 ns.
+     - moderate
+     - None. A wider switch gains about 6 ps for each 0.5 uA of leakage, and the
+       spare misses by 0.1 to 0.25 ns with or without it. The cost is recorded.
+     - conversion bench, slow corners
+   * - P2
+     - The wake had been run at three corners only. The register's reset ends 20 ns
+       after vddcore passes half of vdd at ss, 125 C and 6.6 ns at ff, -40 C, and
+       the inrush is 24.5 mA at ff, -40 C, outside the ranges first given.
+     - minor
+     - The ranges are given as measured, and the wake runs at every corner.
+     - wake bench, every corner
+   * - P3
+     - The bias bench fed its trim DACs from vdd, while in the macro they come up
+       with vddcore; nbias at the end of the bias wait at slow_cold was -1.53 % from
+       final in the macro and -1.38 % in the old core.
+     - minor
+     - The bias bench feeds its slices through the power block.
+     - bias bench, every corner
+
+The same reading found no junction that forward-biases while vddcore is at 0 V
+(nbias reaches the trim DACs' PMOS diffusions, but it is clamped in power-down and
+leads vddcore by at most 0.5 V at wake, under 0.03 uA), the clamp and switch overlap
+small (0.19 mA at wake, 1.3 mA at entry), pd glitches of 1 to 5 ns harmless, and
+vrefcore at 99 % by 22 to 29 ns after a release. It did not check the switch's wiring
+resistance, Monte Carlo, ESD or latch-up.
+
 Coverage status
 ---------------
 
@@ -308,7 +356,8 @@ in the README and the block benches.
        of each run 2.93 to 3.11 ns after the falling edge at slow_hot and 1.18 to
        1.28 ns at fast_cold.
    * - R5, R6
-     - Built. The power-down row is open at 12.3 uA (powerdown bench, fast_hot).
+     - Built. With every block but the bias behind a power switch the powerdown
+       bench gives 1.46 uA at fast_hot, and 1.40 uA with the clock held.
    * - R7
      - Changed. The unit capacitor is 2.27 um square (8.1 fF) with no fixed
        capacitor; the six clock-to-plate capacitors take the place of the fixed

@@ -441,3 +441,38 @@ two synchroniser flops against the gated registers with twelve sg13g2_buf_8 that
 switched on every edge, and a two-period scratch run on transistors put 0.24 mW in the
 sequencer. The flow now builds the tree behind the gate alone, so clk drives only the
 gate and the synchroniser.
+
+Power-down
+----------
+
+Every block leaked at fast_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With every block on vdd the powerdown bench gave 12.3 uA at fast_hot against the 3 uA
+limit. A scratch operating point in power-down, read device by device, put the current
+in the off devices of every block: about 0.5 uA in each comparator, 0.37 uA in each
+trim DAC, 0.3 uA in each ready cell, 1.4 uA in the code register, 1.3 uA in the DAC and
+0.8 uA in the clock generator. The thin-oxide devices leak about 12 nA/um there, and no
+single block held enough of it to be mended alone. Every block except the bias now runs
+from a switched supply behind an 8 mm thick-oxide PMOS, which leaks 0.95 uA at fast_hot
+against about 11 uA for the 0.9 mm thin-oxide switch of the same resistance.
+
+The switched supply floated up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the switch off and nothing else on it, the switched supply rose to 0.14 V on the
+switch's own leakage. The DAC's first stages passed that level to the plate NMOS gates,
+every plate PMOS was on, and 14 uA flowed from vrefp. A 2 um NMOS now clamps the supply
+to vss in power-down. The plate NMOS gates then floated 50 mV above vss, and the plate
+drivers still drew 3 uA from vrefp, so a thin-oxide PMOS now cuts vrefp from the DAC,
+with its gate at vdd, above vrefp. The macro draws 1.46 uA at fast_hot.
+
+The code register rose with the switched supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The wake bench reads the code register from the first period after the release of pd.
+At slow_cold the switched supply ramps from 28 to 33 ns, and every dout bit read 0.41 V
+at 28 ns, so the run stopped. Releasing the register's reset from the supply's level
+did not help, since the flops' outputs sit between the rails whatever their reset
+while the supply is near the threshold (0.29 V). The reset now ends 9 to 15 ns after the
+supply passes half of vdd, and until then an NMOS on each dout holds it low.

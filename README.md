@@ -19,6 +19,7 @@ common mode.
  clk --[pd gate, clock and reset, cal gate driver]--> ck1, rst, boost   shorting switches, ready cell
  ibias --[bias]-- nbias --> trim DACs          six bits --> [code register] --> dout[5:0]
  pd --> pd gate, bias, sequencer reset         dout --> [sequencer] --> trim[35:0], cal, hold, valid
+ pd --[power switches]--> vddcore (every block but the bias), vrefcore (dac reference)
 ```
 
 This is the third cut of the circuit. Comparator 1 fires from the switch gates once the
@@ -29,8 +30,10 @@ A 16 fF capacitor from each comparator's clock to each top plate returns the cha
 that the comparator's input pair takes from the plates as it fires, so the top-plate
 common mode holds through the conversion, and the DAC unit grew to 8.1 fF with its
 drivers so that the plate stays 96 Cu with 62 Cu switched. The trim DAC switches its
-top two bits as three thermometer segments of 16 units. The open rows are listed in
-signoff/pending with their reasons.
+top two bits as three thermometer segments of 16 units. In power-down a thick-oxide
+switch cuts the supply of every block except the bias, and a second switch cuts vrefp
+from the DAC (Power-down). The open rows are listed in signoff/pending with their
+reasons.
 
 ## Results
 
@@ -61,6 +64,39 @@ sine run's codes on dout. The sequencer's registers are clocked through the kit'
 latch gate only during the search, so in conversion only the gate and the pd
 synchroniser see the clock. Without the gate the same bench gave 1.09 mW for the
 sequencer and 2.95 mW in all (doc/failures.rst).
+
+### Power-down
+
+In power-down the macro draws 1.46 uA at fast_hot with the clock running and 1.40 uA
+with it held (powerdown bench). Every block except the bias runs from vddcore, which
+an 8 mm thick-oxide PMOS switch (sg13_hv_pmos) in the power block feeds from vdd, with
+2.8 ohm at the slow corners and 40 pF of gate capacitance on vddcore. A 2 um NMOS clamps vddcore to vss in
+power-down, and a 1.2 mm thin-oxide PMOS, whose gate is then at vdd and above vrefp,
+cuts vrefp from the DAC and its 8 pF. The code register stays in reset until 7 to 20 ns
+after vddcore has passed half of vdd, and an NMOS on each dout holds it low until then,
+because the flops' outputs sit between the rails while vddcore passes the threshold.
+The leakage bench meters each part at fast_hot with the clock held:
+
+| Part | Current at fast_hot |
+|---|---|
+| power block (switches, their driver and the power-on reset), from vdd | 1.10 uA |
+| bias, from vdd | 0.16 uA |
+| ibias pin | 0.07 uA |
+| vrefp, through the reference switch | 0.12 uA |
+| all | 1.45 uA |
+
+The blocks behind the switch sit at 0.7 mV. Before the switch they leaked 12.3 uA in
+all, about 0.5 uA in each comparator, 0.37 uA in each trim DAC, 0.3 uA in each ready
+cell, 1.4 uA in the code register, 1.3 uA in the DAC and 0.8 uA in the clock generator
+(doc/failures.rst). At wake the switch gate falls over 20 to 30 ns through a weak
+pull-down, so that vddcore ramps in about 5 ns with an inrush of 8 mA at slow_cold,
+20 mA at fast_hot and 25 mA at fast_cold, and reaches 90 % of vdd 9 ns (fast_hot) to 22 ns (slow_cold) after
+the release of pd, inside the sequencer's 50 ns bias wait. The switches cost the chain
+20 to 30 ps at the slow corners. In scratch runs of ten conversions at trims of 32,
+with and without them, the start of a conversion at slow_cold moved from 416 to 425 ps
+and the spare of a full-scale conversion from 0.64 to 0.62 ns, with vddcore at most
+10 mV below vdd, and in the review's runs at 0.1 LSB above mid-scale the sixth decision
+came 32 ps later at slow_cold and 25 ps later at slow_hot.
 
 The project's own rows hold the plan's block budgets.
 
@@ -144,7 +180,7 @@ flow inside it uses more than one thread.
 | wake | benches/wake.py with the sequencer in Icarus, until eight valid codes | all | CI | 33.0 to 38.6 | 16.1 to 19.0 |
 | offset | benches/offset.py with the sequencer, search then an adaptive readout of 9 to 28 conversions | slow_hot, fast_cold, 6 samples | long | 28.2 to 31.9 slow_hot, 34.6 to 48.2 fast_cold | 16.2 to 27.5 |
 | codewidth | benches/codewidth.py, trim search then bisection of six transitions in 42 conversions | all | long | 47.3 to 53.9; 32.4 at slow_hot, which stopped at its window check | 18.6 to 39.6 |
-| sine | benches/sine.py, 40 conversions of a -0.5 dBFS 95 MHz sine by adc_core, and alongside them the ORFS flow on the sequencer, its gate-level wake in Icarus and 8 periods of the routed sequencer in conversion | typical | CI | 30.6 | 27.2 CPU, in a scratch run at 08aaba5 |
+| sine | benches/sine.py, six idle periods and then 40 conversions of a -0.5 dBFS 95 MHz sine by adc_core, and alongside them the ORFS flow on the sequencer, its gate-level wake in Icarus and 8 periods of the routed sequencer in conversion | typical | CI | 30.6 | 27.2 CPU, in a scratch run at 08aaba5 |
 | bias | benches/bias.sp, six trim DACs on one bias | all | CI | 5.6 to 6.8 | 3.1 to 3.4 |
 | trim | benches/trim.sp, one comparator with its trim DAC at four codes | all | CI | 2.3 to 2.9 | 1.0 to 1.2 |
 | sampler, capture, powerdown | block benches | all, powerdown fast_hot | CI | 2.0 to 3.4 | 0.9 to 1.7 |
