@@ -363,11 +363,11 @@ in the README and the block benches.
        capacitor; the six clock-to-plate capacitors take the place of the fixed
        part.
    * - R8, C8, D5
-     - Open. The whole run took 636 CPU minutes at b9b3c6b. At 89f775b, on a
-       machine about twice as slow, the CI configuration's runs took 282 minutes and
-       the conversion, offset and codewidth benches, which run outside CI from
-       benches/long.toml, 846. Every wake, conversion, offset and codewidth run
-       exceeds 20 minutes.
+     - Open. At ce1adc2 the CI configuration's runs took 121 minutes and the
+       conversion, offset and codewidth benches, which run outside CI from
+       benches/long.toml, 422. The wake runs take 14.5 to 17.5 minutes, but the slow
+       corners' conversion runs, one offset sample and three codewidth runs exceed
+       20 minutes.
    * - R10, C5
      - Met at every corner in the trim bench with the top two bits as three
        thermometer segments. The mismatch run that shows monotonicity has not been
@@ -396,7 +396,7 @@ in the README and the block benches.
        0.98 ns to return to rest, which leaves a memory at the slow corners.
    * - C4
      - Open. The path passes at least 9.83 uA at every corner, but nbias is within 1 %
-       of final at 40 ns only at the fast corners (2.75 % at slow_hot).
+       of final at 40 ns only at typical and the fast corners (2.24 % at slow_hot).
    * - C6
      - Built. The ready bench shows that two sagging outputs do not fire the next
        clock at every corner. The ready delay at slow_cold is 0.17 ns in the block

@@ -37,23 +37,25 @@ reasons.
 
 ## Results
 
-Figures come from the schematic netlists (the slice is not drawn yet), in two runs in
-a fresh clone of commit 89f775b: `.ci/run`, whose `signoff run signoff/spenra.toml`
-ended SIGNOFF OPEN, and `signoff sim benches/long.toml conversion offset codewidth`,
-whose runs all ended on their own (Benches).
+Figures come from the schematic netlists (the slice is not drawn yet). The wake, sine,
+powerdown and block figures come from `.ci/run` in a fresh clone of commit ce1adc2,
+whose `signoff run signoff/spenra.toml` ended SIGNOFF OPEN. The conversion figures come
+from `signoff sim benches/long.toml conversion` on the same circuits, and the offset
+and codewidth figures from `signoff sim benches/long.toml offset codewidth` in the same
+clone (Benches).
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
-| conversion_spare | at least 0.4 ns | 1.52 ns typical, 2.14 ns fast_cold, 1.98 ns fast_hot | all | open |
-| conversion_spare | at least 0.4 ns | 0.26 ns slow_cold and 0.30 ns slow_hot in the stage table; the searches of transitions 32 and 48 did not close, and the timed run read 39 at 0.1 LSB above the threshold that the search found for 40, so the bench gave no figure | slow | open |
+| conversion_spare | at least 0.4 ns | 1.50 ns typical, 2.14 ns fast_cold, 1.98 ns fast_hot | all | open |
+| conversion_spare | at least 0.4 ns | 0.15 ns slow_cold and 0.31 ns slow_hot in the stage table; the searches of transitions 32 and 48 did not close, nor 40 at slow_hot, so the bench gave no figure | slow | open |
 | wake_time | at most 600 ns | 237 to 252 ns | all | met |
 | function_corners | at most 1 LSB | 0 LSB typical, 1 LSB at the other corners | all | met |
 | function_typical | at most 1.0 LSB | 0.78 LSB | typical | met |
-| power | at most 2.0 mW | 1.93 mW, the macro with its sequencer: adc_core 1.86 mW in the sine run and the routed sequencer 0.07 mW in conversion | typical | met |
-| powerdown_current | at most 3 uA | 12.3 uA | fast_hot | open |
-| residual_offset | at most 0.15 LSB | slow_hot 0.03 to 0.16 LSB (one of six over); fast_cold 0.16 to 0.78 LSB, and one sample with a comparator beyond 1.5 LSB | slow_hot, fast_cold | open |
-| code_width_low, mid, high | 0.5 to 1.5 LSB | typical 1.22, 0.97, 0.78; fast_cold 1.13, 0.94, 0.81; fast_hot 1.22, 0.91, 0.72; slow_cold 1.72, 0.69, 0.81; slow_hot no figure | all | open |
-| dnl, missing_codes, sndr, model_agreement | | model not built; on transistors code 15 is 1.72 LSB wide at slow_cold (code_width_low), so \|DNL\| exceeds 0.5 LSB there | | open |
+| power | at most 2.0 mW | 1.92 mW, the macro with its sequencer: adc_core 1.86 mW in the sine run and the routed sequencer 0.06 mW in conversion | typical | met |
+| powerdown_current | at most 3 uA | 1.46 uA | fast_hot | met |
+| residual_offset | at most 0.15 LSB | slow_hot 0.009 to 0.197 LSB (three of six over); fast_cold 0.084 to 0.159 LSB in four samples (one over), and two samples with a comparator beyond 1.5 LSB | slow_hot, fast_cold | open |
+| code_width_low, mid, high | 0.5 to 1.5 LSB | typical 1.25, 0.97, 0.75; fast_cold 1.16, 0.94, 0.78; fast_hot 1.25, 0.91, 0.69; no figure at the slow corners, where transition 16 lies more than 1 LSB from ideal | all | open |
+| dnl, missing_codes, sndr, model_agreement | | model not built; before the power switch code 15 was 1.72 LSB wide at slow_cold (code_width_low), so \|DNL\| exceeded 0.5 LSB there | | open |
 | logic_bench, logic_reset, flow rows | | 0, 0, 0.226 ns, 0.068 ns, 0 | | met |
 
 The sine bench gives the supply power of the whole macro. adc_core's supply current
@@ -110,25 +112,52 @@ The project's own rows hold the plan's block budgets.
 | trim_range | at least 5 sigma | 9.1 to 15.4 sigma | met |
 | capture_deadlines | 0 cases | 0 | met |
 | bias_path_current | at least 9.8 uA | 9.83 to 10.25 uA | met |
-| bias_settle | at most 1 % | 0.61 to 2.75 % (over at typical and the slow corners) | open |
+| bias_settle | at most 1 % | 0.30 to 2.24 % (over at the slow corners) | open |
 | bias_power | at most 50 uW | 38 uW | met |
 
-At typical the conversion bench's stage table gives a start of 269 ps, decisions of
-224 ps at 0.1 LSB for comparator 1, ready delays of 231 to 234 ps for bit 1 (with its
-settling replica) and 134 to 149 ps for the others, and the top-plate common mode
-within 11 mV of 0.689 V near the transitions and 18 mV at the ends of the range. At slow_cold the start is 0.42 ns,
-the ready delays 0.35 ns for bit 1 and 0.21 to 0.23 ns for the others, and comparator
-1 takes 0.37 to 0.47 ns at 0.1 LSB. At both slow corners the same input converts
-differently after different codes (the search of transition 32 saw -0.14 LSB give 31
-after -0.34 LSB, with the threshold found near -0.24 LSB), so the searches of
-transitions 32 and 48 did not close; signoff/pending lists this as conversion_memory.
-At fast_cold the residual offsets are several trim steps wide, which points at a
-difference between the calibration and conversion conditions there (the sampler's
-pedestal is about 20 mV larger than the shorting switches' at the fast corners); this
-has not been traced.
+At typical the conversion bench's stage table gives a start of 272 ps, decisions of
+227 ps at 0.1 LSB for comparator 1, ready delays of 232 to 235 ps for bit 1 (with its
+settling replica) and 134 to 150 ps for the others, and the top-plate common mode
+within 11 mV of 0.689 V near the transitions and 18 mV at the ends of the range. At
+slow_cold the start is 0.43 ns, the ready delays 0.35 ns for bit 1 and 0.21 to 0.23 ns
+for the others, and comparator 1 takes 0.37 to 0.48 ns at 0.1 LSB. At both slow
+corners the same input converts differently after different codes (in the run of
+89f775b the search of transition 32 saw -0.14 LSB give 31 after -0.34 LSB, with the
+threshold found near -0.24 LSB), so the searches of transitions 32 and 48 do not close,
+nor 40 at slow_hot on the switched supply; signoff/pending lists this as
+conversion_memory. At slow_cold comparator 3 took 0.63 ns at 0.1 LSB above the
+threshold that the search found for transition 40.
+
+The residual offsets reach 2.6 trim steps at slow_hot and 1.3 at fast_cold, and in
+two fast_cold samples one comparator lies beyond 1.5 LSB. In most samples several
+comparators read the same threshold, which points at a difference between the
+calibration and conversion conditions (the sampler's pedestal is about 20 mV larger
+than the shorting switches' at the fast corners); this has not been traced.
 
 After a wake the sequencer left every trim at 31 at typical and the fast corners and
 at 32 at the slow corners.
+
+### Crossed corners
+
+The block benches also ran outside CI at six crossings of the specification's ranges:
+ss at -40 C and 1.32 V, ff at 125 C and 1.08 V, and each locked corner's transistors
+with the resistors and capacitors at the opposite corner (bcs at the slow corners, wcs
+at the fast ones). A scratch configuration that adds these corners to
+signoff/spenra.toml ran the sampler, trim, capture, bias, comparator, ready, dac and
+start benches on 854f75d, whose blocks ce1adc2 leaves unchanged, and the bias and
+powerdown benches on ce1adc2. The misses are listed in signoff/pending under
+crossed_corners. The trim step is 0.151 LSB at ss, -40 C, 1.32 V, where the clock
+switches that set it conduct harder, and the bias settles to 2.68 % at slow_cold and
+2.98 % at slow_hot with bcs passives, against 2.20 % and 2.24 % with their own. The
+sampler's SFDR is 47.7 to 47.8 dB at ff, 125 C, 1.08 V and at the slow corners with bcs
+passives, where the locked corners give 49.1 to 50.5 dB, and 46.8 dB at fast_cold with
+wcs (44.9 dB with its own), and its peak terminal voltage reaches 1.55 to 1.56 V at the
+three crossings at 1.32 V. The comparator bench gives no decision at 0.1 LSB at ss, -40
+C, 1.32 V and at ff, 125 C, 1.08 V, as at the fast corners. The capture bench passes at
+all six, and the start, ready and dac benches give figures within a few percent of the
+spread of the locked corners. The powerdown bench gives 1.80 uA at ff, 125 C, 1.08 V,
+where vrefp sits only 0.18 V below the reference switch's gate. The whole converter has
+not been run at a crossing.
 
 ## Sign-off
 
@@ -168,40 +197,38 @@ that they judge is pending, and with them the whole run does not fit in CI's 120
 minutes on eight cores. In CI those rows fail for want of a bench, as pending rows.
 
 Minutes of one run, read from the start and end of each run's folder, in the runs of
-89f775b and in the clean-clone run of b9b3c6b, on a machine then about twice as fast.
-With at most eight single-threaded runs on eight cores, wall time and CPU time are
-close: in the CI run of 89f775b the wake runs counted 30.8 to 36.6 CPU minutes against
-33.0 to 38.6 of wall time, and the sine bench 34.9 CPU minutes against 30.6, since the
-flow inside it uses more than one thread.
+ce1adc2 and 89f775b and in the clean-clone run of b9b3c6b. The machine ran the runs of
+89f775b about half as fast as the others. With at most eight single-threaded runs on
+eight cores, wall time and CPU time are close: in the CI run of ce1adc2 the wake runs
+counted 14.1 to 17.2 CPU minutes against 14.5 to 17.5 of wall time, and the sine bench
+15.7 CPU minutes against 13.7, since the flow inside it uses more than one thread.
 
-| Bench | Deck or script | Corners | Configuration | 89f775b | b9b3c6b |
-|---|---|---|---|---|---|
-| conversion | benches/conversion.py, six idle slots while the bias boost ends, a threshold search of 38 to 64 conversions at a 50 ps step, then 14 timed conversions at 10 ps | all | long | 31.5 to 34.6; 41.5 and 46.5 at the slow corners | 18.8 to 26.5 |
-| wake | benches/wake.py with the sequencer in Icarus, until eight valid codes | all | CI | 33.0 to 38.6 | 16.1 to 19.0 |
-| offset | benches/offset.py with the sequencer, search then an adaptive readout of 9 to 28 conversions | slow_hot, fast_cold, 6 samples | long | 28.2 to 31.9 slow_hot, 34.6 to 48.2 fast_cold | 16.2 to 27.5 |
-| codewidth | benches/codewidth.py, trim search then bisection of six transitions in 42 conversions | all | long | 47.3 to 53.9; 32.4 at slow_hot, which stopped at its window check | 18.6 to 39.6 |
-| sine | benches/sine.py, six idle periods and then 40 conversions of a -0.5 dBFS 95 MHz sine by adc_core, and alongside them the ORFS flow on the sequencer, its gate-level wake in Icarus and 8 periods of the routed sequencer in conversion | typical | CI | 30.6 | 27.2 CPU, in a scratch run at 08aaba5 |
-| bias | benches/bias.sp, six trim DACs on one bias | all | CI | 5.6 to 6.8 | 3.1 to 3.4 |
-| trim | benches/trim.sp, one comparator with its trim DAC at four codes | all | CI | 2.3 to 2.9 | 1.0 to 1.2 |
-| sampler, capture, powerdown | block benches | all, powerdown fast_hot | CI | 2.0 to 3.4 | 0.9 to 1.7 |
-| logic, flow | Icarus, and ORFS on sg13g2_stdcell | one | CI | 0.0 and 6.2 | 0.0 and 2.3 |
+| Bench | Deck or script | Corners | Configuration | ce1adc2 | 89f775b | b9b3c6b |
+|---|---|---|---|---|---|---|
+| conversion | benches/conversion.py, six idle slots while the bias boost ends, a threshold search of 38 to 64 conversions at a 50 ps step, then 14 timed conversions at 10 ps | all | long | 16.4 to 17.4; 22.7 and 23.4 at the slow corners | 31.5 to 34.6; 41.5 and 46.5 at the slow corners | 18.8 to 26.5 |
+| wake | benches/wake.py with the sequencer in Icarus, until eight valid codes | all | CI | 14.5 to 17.5 | 33.0 to 38.6 | 16.1 to 19.0 |
+| offset | benches/offset.py with the sequencer, search then an adaptive readout of 9 to 28 conversions | slow_hot, fast_cold, 6 samples | long | 15.4 to 16.7 slow_hot, 17.9 to 20.9 fast_cold | 28.2 to 31.9 slow_hot, 34.6 to 48.2 fast_cold | 16.2 to 27.5 |
+| codewidth | benches/codewidth.py, trim search then bisection of six transitions in 42 conversions | all | long | 24.2 to 28.7; 17.0 and 17.7 at the slow corners, which stopped at their window check | 47.3 to 53.9; 32.4 at slow_hot, which stopped at its window check | 18.6 to 39.6 |
+| sine | benches/sine.py, six idle periods and then 40 conversions of a -0.5 dBFS 95 MHz sine by adc_core, and alongside them the ORFS flow on the sequencer, its gate-level wake in Icarus and 8 periods of the routed sequencer in conversion | typical | CI | 13.7 | 30.6 | 27.2 CPU, in a scratch run at 08aaba5 |
+| bias | benches/bias.sp, six trim DACs on one bias | all | CI | 2.0 to 2.6 | 5.6 to 6.8 | 3.1 to 3.4 |
+| trim | benches/trim.sp, one comparator with its trim DAC at four codes | all | CI | 1.0 to 1.1 | 2.3 to 2.9 | 1.0 to 1.2 |
+| sampler, capture, powerdown | block benches | all, powerdown fast_hot | CI | 0.7 to 1.8 | 2.0 to 3.4 | 0.9 to 1.7 |
+| logic, flow | Icarus, and ORFS on sg13g2_stdcell | one | CI | 0.0 and 2.5 | 0.0 and 6.2 | 0.0 and 2.3 |
 
-`.ci/run` in a fresh clone of 89f775b, with an empty HOME, took 42 minutes of wall time
-(16:59 to 17:41) and ended SIGNOFF OPEN with 14 of 31 rows met, its bench runs about 282
-minutes in all. The wake at fast_cold was the longest, at 38.6 of its 60 minutes. The
-three long benches then ran in the same clone with eight cores from 17:43 to 19:51, 846
-minutes in all (conversion 188, offset 423, codewidth 235), and none reached its
-time-out of 60, 60 and 90 minutes. The whole of both, about 1130 minutes, is three times
-the 360 of the plan. Every figure in the Results tables is as the README gave it before,
-to the digits shown there. Not in the README before is the slow corners' timed reading of
-39 at 0.1 LSB above the threshold that the search found for transition 40. `.ci/run` in a
-fresh clone of e7519ba, which changes only the README, doc/ and signoff/pending, took 39
-minutes (20:04 to 20:43), ended SIGNOFF OPEN with the same values, and its bench runs
-took about 259 minutes, the wake at fast_cold the longest at 34.9.
+`.ci/run` in a fresh clone of ce1adc2, with an empty HOME, took 20 minutes of wall time
+(00:43 to 01:02) and ended SIGNOFF OPEN with 15 of 31 rows met, its bench runs about 121
+minutes in all. The wake at fast_cold was the longest, at 17.5 of its 60 minutes. The
+conversion bench ran on ce1adc2's circuits beside other work, 97 minutes in all, and
+the offset and codewidth benches in the clean clone with eight cores from 01:04 to
+02:02, 325 minutes in all (offset 212, codewidth 113), none at its time-out. The whole
+of the CI run and the three long benches, about 540 minutes, is half as much again as
+the 360 of the plan. In the runs of 89f775b CI had taken 42 minutes of wall time and its
+bench runs 282 minutes, and the three long benches 846.
 
-A whole-converter deck costs 5 to 7.5 CPU seconds a simulated nanosecond on this
-machine: 5.3 in a scratch run of the first 30 ns of the wake deck at typical alone, and
-7.5 over the whole wake run at typical in the run of 745c9a0. A perf profile of the
+A whole-converter deck costs 3.3 to 7.5 CPU seconds a simulated nanosecond on this
+machine, whose speed has varied by about two: 3.3 over the wake run at typical in the
+CI run of ce1adc2, 5.3 in a scratch run of the first 30 ns of the wake deck at typical
+alone, and 7.5 over the whole wake run at typical in the run of 745c9a0. A perf profile of the
 deck's first 14 ns puts about 60 % of the samples in the PSP model's code and the maths
 library that it calls. Sparse and KLU, a 50 ps step cap and looser absolute tolerances
 changed the scratch deck's CPU time by 10 % or less. The trim DAC's two-bit thermometer
