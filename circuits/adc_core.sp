@@ -16,7 +16,8 @@ xisolate4 dout4 awakeb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15
 xisolate5 dout5 awakeb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 * while the switched supply passes the threshold the flops' outputs sit between the
 * rails whatever their reset (0.29 V at slow_cold), so these hold dout low until then;
-* a pull-down adds no gate to the register's timed path
+* a pull-down adds no gate to the register's timed path, and at 0.5 um it holds dout
+* against a flop whose supply is still below the threshold
 
 * clock, reset and first comparator clock
 xclock vddcore vss clk pd cal openp openn lowc openc ck ckn blocked shold caltrack ck1 rst clockgen

@@ -3,6 +3,7 @@
 * power switches
 xsleepb_n sleepb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xsleepb_p sleepb pd vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* a long pmos, since it is the device that leaks with pd high
 xsleep_n sleep sleepb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xsleep_p sleep sleepb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.6p ad=1.4p ps=10.8u pd=7.6u
 * the weak pull-down lets the switches' 15 pF of gate fall over 20 to 30 ns, so the
@@ -33,6 +34,7 @@ xawakeb_p awakeb delay vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15
 xawakeb_n awakeb delay vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xawake_p awake awakeb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xawake_n awake awakeb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+* small buffers for the six flops' resets and the six dout pull-downs
 * the weak nmos puts the detector's threshold near half of vdd, and the long pmos then
 * charges about 75 fF for 7 to 20 ns more, so that the register leaves reset once the
 * switched supply has reached vdd
