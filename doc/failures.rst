@@ -476,3 +476,12 @@ at 28 ns, so the run stopped. Releasing the register's reset from the supply's l
 did not help, since the flops' outputs sit between the rails whatever their reset
 while the supply is near the threshold (0.29 V). The reset now ends 9 to 15 ns after the
 supply passes half of vdd, and until then an NMOS on each dout holds it low.
+
+The sine bench measured the switched supply's start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sine bench converted from the first period after the supply ramp. With the switch
+its power window took in the charging of vddcore's 40 pF and of the reference's 8 pF,
+and its first two codes fell inside the register's power-on reset, so a scratch run at
+typical gave 2.25 mW and a fit error of 52.8 LSB. The bench now holds the clock low for
+six periods first, as the conversion bench does, and gives 1.92 mW and 0.78 LSB.

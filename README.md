@@ -216,14 +216,17 @@ counted 14.1 to 17.2 CPU minutes against 14.5 to 17.5 of wall time, and the sine
 | logic, flow | Icarus, and ORFS on sg13g2_stdcell | one | CI | 0.0 and 2.5 | 0.0 and 6.2 | 0.0 and 2.3 |
 
 `.ci/run` in a fresh clone of ce1adc2, with an empty HOME, took 20 minutes of wall time
-(00:43 to 01:02) and ended SIGNOFF OPEN with 15 of 31 rows met, its bench runs about 121
-minutes in all. The wake at fast_cold was the longest, at 17.5 of its 60 minutes. The
-conversion bench ran on ce1adc2's circuits beside other work, 97 minutes in all, and
-the offset and codewidth benches in the clean clone with eight cores from 01:04 to
+(00:43 to 01:02) and ended SIGNOFF OPEN with 15 of 31 rows met, its bench runs about
+121 minutes in all. The wake at fast_cold was the longest, at 17.5 of its 60 minutes.
+The conversion bench ran on ce1adc2's circuits beside other work, 97 minutes in all,
+and the offset and codewidth benches in the clean clone with eight cores from 01:04 to
 02:02, 325 minutes in all (offset 212, codewidth 113), none at its time-out. The whole
 of the CI run and the three long benches, about 540 minutes, is half as much again as
-the 360 of the plan. In the runs of 89f775b CI had taken 42 minutes of wall time and its
-bench runs 282 minutes, and the three long benches 846.
+the 360 of the plan. `.ci/run` in a fresh clone of fcf5f35, which adds only documents
+and netlist comments, took 20 minutes (02:04 to 02:23), ended SIGNOFF OPEN with the
+same values, and its bench runs took about 119 minutes. In the runs of 89f775b CI had
+taken 42 minutes of wall time and its bench runs 282 minutes, and the three long
+benches 846.
 
 A whole-converter deck costs 3.3 to 7.5 CPU seconds a simulated nanosecond on this
 machine, whose speed has varied by about two: 3.3 over the wake run at typical in the
