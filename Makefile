@@ -51,7 +51,14 @@ logic:
 	$(PYTHON) benches/logic/run.py
 	$(PYTHON) benches/flow/run.py
 
-model layout:
+model:
+	$(call bench,$(CONFIG),model,--corner typical)
+
+# the model's datasheet plot at typical
+model-plot:
+	MODEL_PLOT=doc/plots/model.png $(MAKE) model
+
+layout:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 
@@ -64,4 +71,4 @@ check: cosim test tables
 long: cosim tables
 	signoff run $(LONG); status=$$?; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-.PHONY: cosim wake offset codewidth conversion sine powerdown logic model layout test check long
+.PHONY: cosim wake offset codewidth conversion sine powerdown logic model model-plot layout test check long

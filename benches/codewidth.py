@@ -3,8 +3,9 @@ import resource
 import sys
 
 sys.path.insert(0, os.getcwd())
-from spenra import deck
+from spenra import deck, model
 from spenra.bench import Converter, cosim_session, environment, logic_level
+from spenra.blocks import parameters
 from spenra.session import SimulationError
 from spenra.search import Brackets
 
@@ -53,6 +54,12 @@ def figures(transitions):
     }
 
 
+def agreement(transistors, modelled):
+    # codes 15, 31 and 47 are the widths of the low, mid and high rows
+    pairs = {15: "width_low_lsb", 31: "width_mid_lsb", 47: "width_high_lsb"}
+    return max(abs(modelled[code] - transistors[name]) for code, name in pairs.items())
+
+
 def wake(session, converter, vdd):
     # the sequencer searches the trims after the release of pd; the transitions are
     # measured once valid has risen, with the trims it found
@@ -88,8 +95,20 @@ def main():
 
     for k in TRANSITIONS:
         print(f"transition {k}: {transitions[k]:+.4f} LSB, ideal {k - 32:+d}, bracket {widths[k]:.4f} LSB")
-    for name, value in figures(transitions).items():
+    measured = figures(transitions)
+    for name, value in measured.items():
         print(f"{name} = {value:.4f}")
+
+    # the model's widths from block runs at this corner
+    try:
+        corner, lines = parameters(vdd, os.path.join(directory, "model"), header, netlist,
+                                   os.environ.get("SIGNOFF_CORNER", ""), os.getcwd())
+    except ValueError as error:
+        raise SystemExit(f"codewidth: model: {error}")
+    modelled = model.nominal_widths(corner)
+    print("model, " + "; ".join(lines))
+    print("model widths of codes 15, 31 and 47: " + " ".join(f"{modelled[code]:.4f}" for code in (15, 31, 47)) + " LSB")
+    print(f"model_agreement_lsb = {agreement(measured, modelled):.4f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"wake took {searched} slots and the transitions {converter.slot - searched} conversions in "
           f"{runs} rounds, {(used.ru_utime + used.ru_stime) / 60:.1f} CPU minutes")

@@ -133,8 +133,9 @@ Second review
        to half an LSB of width at code 47 with 2 pF of decoupling.
      - serious
      - Benches drive vrefp through 10 ohm and vcm through 100 ohm, and the core holds
-       8 pF on vrefp and 2.7 pF on vcm. The model has no droop term yet.
-     - every converter bench; the model is not built
+       8 pF on vrefp and 2.7 pF on vcm. The model's residue steps are settled steps,
+       so it carries no droop.
+     - every converter bench
    * - S4
      - Inputs 0.1 LSB from the ideal transition are 0.38 to 0.58 LSB from the real
        one under a 3 % gain error, so comparator 2 decides fast after the largest DAC

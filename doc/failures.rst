@@ -485,3 +485,19 @@ its power window took in the charging of vddcore's 40 pF and of the reference's 
 and its first two codes fell inside the register's power-on reset, so a scratch run at
 typical gave 2.25 mW and a fit error of 52.8 LSB. The bench now holds the clock low for
 six periods first, as the conversion bench does, and gives 1.92 mW and 0.78 LSB.
+
+Model
+-----
+
+Codes 0 and 63 sat off the trim line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's trim run, one comparator at eleven codes, put code 0 at +41.5 mV at typical
+where the line of the other codes gives about +65 mV, so code 1 lay 22 mV above code 0
+and the trim DAC was not monotonic at either end. At code 0 no unit sits on the xp
+side, so drainp floated through reset, the clock switch's turn-off took it to -0.12 V,
+and as the clock rose that node pulled charge from xp. Code 63 did the same on the xn
+side. One unit on each side now stays on with its gate at nbias, so neither node
+floats, and codes 0 and 63 give +64.4 and -64.4 mV at typical, in order with codes 1
+and 62 and within three steps of the line. The search reaches either end only for an
+offset of about 16 sigma.

@@ -93,3 +93,17 @@ def test_figures_known():
     assert result["width_mid_lsb"] == pytest.approx(0.7)
     assert result["width_high_lsb"] == pytest.approx(2.2)
     assert result["gain"] == pytest.approx(33 / 32)
+
+
+# agreement with the model
+
+def test_agreement_takes_the_largest_difference_of_either_sign():
+    transistors = {"width_low_lsb": 1.25, "width_mid_lsb": 0.97, "width_high_lsb": 0.75}
+    for low, high in ((1.0, 0.95), (1.45, 0.55)):
+        modelled = {15: low, 31: 1.0, 47: high}
+        assert codewidth.agreement(transistors, modelled) == pytest.approx(0.25 if low == 1.0 else 0.2)
+
+
+def test_agreement_needs_every_width():
+    with pytest.raises(KeyError):
+        codewidth.agreement({"width_low_lsb": 1.0, "width_mid_lsb": 1.0}, {15: 1.0, 31: 1.0, 47: 1.0})

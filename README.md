@@ -55,7 +55,10 @@ clone (Benches).
 | powerdown_current | at most 3 uA | 1.46 uA | fast_hot | met |
 | residual_offset | at most 0.15 LSB | slow_hot 0.009 to 0.197 LSB (three of six over); fast_cold 0.084 to 0.159 LSB in four samples (one over), and two samples with a comparator beyond 1.5 LSB | slow_hot, fast_cold | open |
 | code_width_low, mid, high | 0.5 to 1.5 LSB | typical 1.25, 0.97, 0.75; fast_cold 1.16, 0.94, 0.78; fast_hot 1.25, 0.91, 0.69; no figure at the slow corners, where transition 16 lies more than 1 LSB from ideal | all | open |
-| dnl, missing_codes, sndr, model_agreement | | model not built; before the power switch code 15 was 1.72 LSB wide at slow_cold (code_width_low), so \|DNL\| exceeded 0.5 LSB there | | open |
+| dnl | at most 0.5 LSB | 0.23 to 0.29 LSB (model) | all | met |
+| missing_codes | 0 | 0 (model) | all | met |
+| sndr | at least 33 dB (stretch 35 dB) | 35.81 to 37.31 dB (model) | all | met |
+| model_agreement | at most 0.15 LSB | the model's widths of codes 15 and 47 lie about 0.25 LSB from the transistors' at typical | all | open |
 | logic_bench, logic_reset, flow rows | | 0, 0, 0.226 ns, 0.068 ns, 0 | | met |
 
 The sine bench gives the supply power of the whole macro. adc_core's supply current
@@ -137,6 +140,46 @@ than the shorting switches' at the fast corners); this has not been traced.
 After a wake the sequencer left every trim at 31 at typical and the fast corners and
 at 32 at the slow corners.
 
+### Model
+
+The model (doc/model.rst) converts with the loop-unrolled algorithm on numbers from
+block runs at each corner: the residue steps of the five DAC bits on the top plates'
+real load, the trim DAC's threshold at eleven codes, the offset sigma of the pair and
+latch, the comparator's noise (an estimate from `.noise`) and the sampler's gain and
+harmonics at 95 MHz. It draws 200 converters with cmim mismatch and comparator offsets,
+runs the sequencer's search on each with noise, and converts a -0.5 dBFS sine near
+95 MHz with 20 of them and 0.5 ps rms jitter. `make model-plot` writes
+doc/plots/model.png, the worst converter's DNL and the lowest SNDR's spectrum at
+typical.
+
+| Corner | Largest \|DNL\| (LSB) | Missing codes | Lowest SNDR (dB) | Comparator noise (mV rms) |
+|---|---|---|---|---|
+| typical | 0.243 | 0 | 36.72 | 1.82 |
+| slow_hot | 0.295 | 0 | 35.81 | 2.42 |
+| slow_cold | 0.251 | 0 | 36.43 | 1.71 |
+| fast_cold | 0.231 | 0 | 37.31 | 1.33 |
+| fast_hot | 0.231 | 0 | 37.02 | 1.58 |
+
+At typical the block runs give residue steps of 16.08, 8.06, 4.03, 2.02 and 1.01 LSB,
+an offset sigma of 3.87 mV and a third harmonic of -60.6 dBc on one side. The noise is
+an upper bound from `.noise` (doc/model.rst). Were all of it the pair's it would be 0.60
+to 0.96 mV, within the plan's 1.0 mV, and the bound that the model takes is over it at
+every corner. The searches leave residual offsets of 0.08 LSB rms and 0.27 LSB at most,
+and the wake lasts 48 cycles without noise and 51 to 63 with it (up to 315 ns). The
+model sets each trim step at once, and on transistors the residual offsets reach
+beyond 1.5 LSB in two of ten samples (residual_offset), so the dnl and missing_codes
+rows met here stand on that row. The model's widths of codes 15, 31 and 47 are 0.99,
+0.96 and 0.99 LSB at typical, where the transistors give 1.25, 0.97 and 0.75 LSB, so
+what moves transitions 16 and 48 on transistors is not in the model, and
+model_agreement is open. The model's trim run found codes 0 and 63 of the trim DAC
+24 mV off the line of the others at typical, and one always-on unit on each side of the
+trim DAC mended it (doc/failures.rst).
+
+The circuit faults are patches that signoff applies to a copy, a unit of DAC bit 2
+wired to the other top plate and the legs of trim bit 3 swapped between the sides.
+`make model` at typical then misses the dnl row: a scratch run gave 1.15 LSB and 2
+missing codes for the DAC unit, and 1.26 LSB and 1 missing code for the trim leg.
+
 ### Crossed corners
 
 The block benches also ran outside CI at six crossings of the specification's ranges:
@@ -173,6 +216,7 @@ signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
 | `make conversion` | the conversion bench at typical, from benches/long.toml |
 | `make offset`, `make codewidth` | the mismatch run and the transition benches, from benches/long.toml |
 | `make long` | the tables and `signoff run benches/long.toml`, every bench of the CI run and the three long ones |
+| `make model`, `make model-plot` | the model at typical, and its plot doc/plots/model.png |
 | `make logic` | the sequencer's Icarus bench and reset test, and the ORFS flow |
 | `make tables` | the gm/ID and comparator-delay tables and doc/plots/gmid.png |
 
@@ -276,5 +320,6 @@ codewidth benches have not been compared.
 
 - doc/design_review.rst, the review of the plan and how each finding is covered.
 - doc/failures.rst, the design failures met while bringing the circuit up.
+- doc/model.rst, the converter model, its equations and block runs.
 - doc/sequencer.rst, the sequencer's ports, wake sequence and flow.
 - doc/trim_and_codewidth.rst, the trim and codewidth benches and the trim figures.
