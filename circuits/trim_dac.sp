@@ -67,6 +67,7 @@ xclearps3 gateps3 offs3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0
 
 * sinks, xp side
 xsinkp_on drainp nbias vss vss sg13_lv_nmos w=0.6u l=0.4u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+* one unit stays on at every code, so drainp never floats through reset at code 0
 xsinkp0 drainp gatep0 vss vss sg13_lv_nmos w=0.6u l=0.4u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
 xsinkp1 drainp gatep1 vss vss sg13_lv_nmos w=0.6u l=0.4u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u m=2
 xsinkp2 drainp gatep2 vss vss sg13_lv_nmos w=0.6u l=0.4u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u m=4
@@ -107,6 +108,7 @@ xclearns3 gatens3 ons3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.
 
 * sinks, xn side
 xsinkn_on drainn nbias vss vss sg13_lv_nmos w=0.6u l=0.4u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+* and drainn not at code 63
 xsinkn0 drainn gaten0 vss vss sg13_lv_nmos w=0.6u l=0.4u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
 xsinkn1 drainn gaten1 vss vss sg13_lv_nmos w=0.6u l=0.4u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u m=2
 xsinkn2 drainn gaten2 vss vss sg13_lv_nmos w=0.6u l=0.4u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u m=4

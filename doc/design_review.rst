@@ -419,3 +419,69 @@ in the README and the block benches.
      - Built. The sampler's figure code moved into spenra/sampler.py with its tests.
    * - C13, C14
      - Built.
+
+Review of the model
+-------------------
+
+The model, its block runs and its two circuit faults were read by a reviewer with no
+part in them, who had the specification, the sequencer, the kit's mismatch library and
+the code, rebuilt the search cycle by cycle from the sequencer's RTL (3000 random cases
+agreed), and ran single-line changes of the model against its tests. M1 to M7 are what
+it found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The model set each trim step at once, so its residual offsets stayed within
+       0.17 LSB, while the transistor offset runs left comparators beyond 1.5 LSB;
+       one residual of 1.5 LSB gives a \|DNL\| of 1.44 LSB and 4 missing codes.
+     - serious
+     - A settling run measures the unit current after a step, and the search scales
+       the trial's shift with it. The residuals now reach 0.35 LSB, still short of
+       the transistors', which is listed (model_trim_settling).
+     - model bench, every corner
+   * - M2
+     - The weights were read as the size of each step, so a bit whose plates moved
+       against its decision passed as a right one (28 missing codes hidden).
+     - serious
+     - A 1 must take the top-plate difference down and a 0 up, and a step the other
+       way is kept negative.
+     - model tests, a reversed bit
+   * - M3
+     - The noise was divided by the root of the pair's share of its bias gm, right
+       for the pair's own noise but not for the trim DAC's, which is 30 to 50 % of
+       the total.
+     - moderate
+     - The model takes the upper bound, all of it divided by the share, and states
+       both.
+     - model bench prints both figures
+   * - M4
+     - The model's widths are in LSB at the top plates, the transistors' at the input.
+     - moderate
+     - Stated; the sampler's gain moves them by about 0.015 LSB.
+     - doc/model.rst
+   * - M5
+     - Doubled mismatch, jitter or noise, a kept 4:4 tie and the fastest lane setting
+       the step passed the tests.
+     - moderate
+     - Known-answer tests of the capacitor errors' sigma, the jitter-limited SNR, a
+       tie with lanes of unequal length, and a harmonic round trip.
+     - model tests
+   * - M6
+     - Code 31's check of the trim sum was printed and never judged.
+     - minor
+     - The run fails when code 31 lies more than a bit-0 step off the sum.
+     - trim characteristic tests
+   * - M7
+     - A repeated line in the weights file was taken silently, and comments and the
+       failure note described the trim ends before the always-on units.
+     - minor
+     - Repeats are refused, and the text is mended.
+     - model tests

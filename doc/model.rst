@@ -40,6 +40,18 @@ eight decisions at zero input with noise, and keeps the bit when five of them gi
 the decision of code 0. All six lanes step together, so a step lasts until the slowest
 lane has five votes, and the model counts the wake in clock cycles from that.
 
+A step switches trim units in all six lanes at once, their gates charge from the
+shared nbias, and the unit current recovers over the following votes. The settling run
+measures the unit current at each of the eight votes after a step of 96 unit gates
+against its settled value, ``g_j``. For a step that switches ``n`` gates in all lanes
+together, the trial's shift from the balance point (halfway between codes 31 and 32)
+shrinks in proportion::
+
+    t_k,j = o_k + T_bal + (T(trial) - T_bal) (1 - (1 - g_j) n / 96)
+
+``n`` counts the trial bit's units and, when the bit before was cleared, that bit's
+units, which move back to the other side.
+
 ``T(c)`` comes from the trim run as a sum about code 32, where both sides of the trim
 DAC hold units::
 
@@ -74,7 +86,7 @@ Parameters
        slices in reset and the wire of adc_core, each bit decided in turn 2 ns apart
    * - trim shift ``T(c)``
      - spenra/trimcode.py: one comparator with its bias and trim DAC at eleven codes,
-       bisected to 0.2 mV in one transient a halving
+       bisected to 0.15 mV in one transient a halving
    * - offset sigma
      - the comparator's netlist and the latch referral
    * - noise sigma
@@ -85,6 +97,10 @@ Parameters
        window
    * - sampler gain and harmonics
      - benches/sampler.sp, the sine record
+   * - unit current after a step ``g_j``
+     - benches/model/settling.sp: the bias with six comparators and trim DACs clocked at
+       200 MHz, every lane stepping from code 32 to 48 1 ns after a rising edge; a unit
+       replica on nbias, read as each integration starts
 
 The noise sigma is an estimate from ``.noise``, since ngspice has no periodic noise
 analysis. Referred to the input, the pair's own noise grows as ``1/sqrt(f)`` and the
@@ -100,12 +116,10 @@ times the sigma that the model draws for 16 separate units.
 What the model leaves out
 -------------------------
 
-- The trim settling within a search step. On transistors nbias droops when a step
-  changes trim bits in all six lanes, the first votes see a weaker trim, and the offset
-  runs left comparators beyond 1.5 LSB in two of ten samples. The model sets each trim
-  at once, so its residual offsets stay within 0.3 LSB; one residual of 1.5 LSB gives a
-  \|DNL\| of 1.44 LSB and 4 missing codes. The dnl and missing_codes rows met on the
-  model stand on the residual offset row, which is open.
+- The settling's dependence on which lanes switch which units, beyond their count, and
+  on the bias's own state at each step; the run measures one step of 96 gates from a
+  settled bias. On transistors the offset runs left comparators beyond 1.5 LSB in two
+  of ten samples, and the model's residual offsets are the figure to compare with them.
 - The conversion memory that the conversion bench shows at the slow corners: a scratch
   run at slow_cold put the top plates 0.17 LSB apart for the same input after codes 31
   and 32, and 0.4 LSB off after a full-scale step.

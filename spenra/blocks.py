@@ -11,6 +11,10 @@ from spenra.session import failures
 from spenra.tables import TableError, offset_sigma
 
 
+# the moment that benches/model/settling.sp moves the trims, 1 ns after a rising clock edge
+SETTLING_CHANGE = 203.5e-9
+
+
 def compose(path, header, netlist, root, extra=()):
     # a plain bench deck with the corner's models, the cells and the bench sources
     with open(os.path.join(root, path)) as handle:
@@ -37,19 +41,22 @@ def simulate(text, directory, name):
 def parameters(vdd, directory, header, netlist, corner, root, run=True):
     # the model's parameters from block runs at this corner, and the lines that report them
     slice_cell = os.path.join(root, "circuits", "slice.sp")
-    sampler, weights, trims, comparator = (os.path.join(directory, name) for name in ("sampler", "weights", "trim", "noise"))
+    sampler, weights, trims, comparator, settling = (os.path.join(directory, name)
+                                                     for name in ("sampler", "weights", "trim", "noise", "settling"))
     try:
         if run:
             simulate(compose("benches/sampler.sp", header, netlist, root), sampler, "sampler")
             simulate(compose("benches/model/weights.sp", header, netlist, root, [slice_cell]), weights, "weights")
             simulate(trimcode.deck(header, netlist, root), trims, "trim")
             simulate(noise.deck(header, netlist, root), comparator, "noise")
+            simulate(compose("benches/model/settling.sp", header, netlist, root), settling, "settling")
 
         held = held_values(read_wrdata(os.path.join(sampler, "sine.txt"), ["clk", "vout"]), vdd / 2)
         gain, harmonics = model.sampler_harmonics(held, FS, FIN, AMPLITUDE)
         down, up = model.read_weights(os.path.join(weights, "weights.txt"))
         characteristic = trimcode.characteristic(trimcode.thresholds(os.path.join(trims, "trim_codes.txt"), vdd))
         estimate = noise.estimate(comparator, vdd)
+        recovery = model.read_settling(os.path.join(settling, "settling.txt"), SETTLING_CHANGE)
         with open(os.path.join(root, "circuits", "comparator.sp")) as handle:
             sigma = offset_sigma(handle.read(), corner)
     except TableError as error:
@@ -61,6 +68,7 @@ def parameters(vdd, directory, header, netlist, corner, root, run=True):
     pair_only = estimate.sigma / math.sqrt(estimate.gm_fraction)
     noise_sigma = estimate.sigma / estimate.gm_fraction
     result = model.Corner(down=down, up=up, trim=trimcode.shift(characteristic, np.arange(model.TRIM_CODES)),
+                          settling=recovery,
                           offset_sigma=sigma, noise_sigma=noise_sigma, gain=gain, harmonics=harmonics,
                           reference_amplitude=2 * AMPLITUDE / model.LSB)
     lines = [
@@ -71,6 +79,8 @@ def parameters(vdd, directory, header, netlist, corner, root, run=True):
         + " ".join(f"{value * 1e3:+.3f}" for value in characteristic.segments)
         + f" mV; code 31 lies {characteristic.superposition_error * 1e3:+.3f} mV off their sum; codes 0 and 63 give "
         + " ".join(f"{value * 1e3:+.3f}" for value in characteristic.ends) + " mV",
+        "unit current at the eight votes after a step of 96 unit gates, against its settled value: "
+        + " ".join(f"{value:.3f}" for value in recovery),
         f"offset sigma of pair and latch: {sigma * 1e3:.2f} mV",
         f"comparator noise, an estimate from .noise: {noise_sigma * 1e3:.3f} mV rms taken, between "
         f"{pair_only * 1e3:.3f} mV (all of it the pair's) and that, from {estimate.density * 1e9:.2f} nV/rtHz "

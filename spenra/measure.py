@@ -6,23 +6,20 @@ import numpy as np
 LSB = 0.01875
 
 
-def read_wrdata(path, names):
+def read_columns(path, names, rows=2):
+    # a table of named columns with a header line, as wrdata with wr_vecnames writes it
     if not os.path.isfile(path):
         raise ValueError(f"{path}: no such file")
     with open(path) as handle:
         lines = [line.split() for line in handle if line.strip()]
     if not lines:
         raise ValueError(f"{path}: empty file")
+    if len(lines) < rows + 1:
+        raise ValueError(f"{path}: {len(lines) - 1} rows, at least {rows} needed")
 
     header = [name.lower() for name in lines[0]]
-    if header[0] != "time":
-        raise ValueError(f"{path}: first column is {lines[0][0]!r}, not time")
-    rows = lines[1:]
-    if len(rows) < 2:
-        raise ValueError(f"{path}: {len(rows)} rows, at least 2 needed")
-
-    table = np.empty((len(rows), len(header)))
-    for number, row in enumerate(rows, start=2):
+    table = np.empty((len(lines) - 1, len(header)))
+    for number, row in enumerate(lines[1:], start=2):
         if len(row) != len(header):
             raise ValueError(f"{path}:{number}: {len(row)} fields, header has {len(header)}")
         try:
@@ -32,12 +29,21 @@ def read_wrdata(path, names):
     if not np.all(np.isfinite(table)):
         raise ValueError(f"{path}: non-finite value")
 
-    result = {"time": table[:, 0]}
+    result = {}
     for name in names:
         if name.lower() not in header:
             raise ValueError(f"{path}: no vector {name!r}")
         result[name] = table[:, header.index(name.lower())]
     return result
+
+
+def read_wrdata(path, names):
+    if os.path.isfile(path):
+        with open(path) as handle:
+            first = handle.readline().split()
+        if first and first[0].lower() != "time":
+            raise ValueError(f"{path}: first column is {first[0]!r}, not time")
+    return {"time": read_columns(path, ["time"])["time"], **read_columns(path, names)}
 
 
 def _record(time, wave):

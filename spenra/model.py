@@ -13,6 +13,8 @@ MIM_MATCHING = 0.01
 
 TRIM_CODES = 64
 TRIM_BITS = 6
+# the settling run moves one 16-unit segment in each of the six lanes at once
+SETTLING_UNITS = 6 * 16
 VOTES = 5
 CODES_PER_STEP = 8
 # pd synchroniser and bias wait, then the hand-over and the first code
@@ -32,6 +34,7 @@ class Corner:
     down: np.ndarray
     up: np.ndarray
     trim: np.ndarray
+    settling: np.ndarray
     offset_sigma: float
     noise_sigma: float
     gain: float
@@ -79,6 +82,38 @@ def read_weights(path):
         raise ValueError(f"{path}: steps for {sorted(steps)}, every bit at both polarities expected")
     return (np.array([steps[1, bit] for bit in range(1, STEPS + 1)]),
             np.array([steps[0, bit] for bit in range(1, STEPS + 1)]))
+
+
+def read_settling(path, change, votes=CODES_PER_STEP, lead=3):
+    # the unit current at the start of each integration, against its mean over the last
+    # lead integrations before the trims change, for the first votes after the change
+    names = ["v(clk)", "i(vunit)"]
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise ValueError(f"{path}: {error.strerror}") from None
+    if not lines or [name.lower() for name in lines[0][:1]] != ["time"]:
+        raise ValueError(f"{path}: no header line starting with time")
+    header = [name.lower() for name in lines[0]]
+    if any(name not in header for name in names):
+        raise ValueError(f"{path}: no {names} in the header")
+    try:
+        table = np.array([[float(field) for field in row] for row in lines[1:]])
+    except ValueError:
+        raise ValueError(f"{path}: non-numeric field") from None
+    if table.ndim != 2 or table.shape[1] != len(header) or len(table) < 2:
+        raise ValueError(f"{path}: garbled table")
+    time, clock, current = table[:, 0], table[:, header.index("v(clk)")], table[:, header.index("i(vunit)")]
+
+    high = clock > (clock.max() + clock.min()) / 2
+    falls = time[1:][high[:-1] & ~high[1:]]
+    samples = np.interp(falls + 0.1e-9, time, np.abs(current))
+    before, after = samples[falls < change][-lead:], samples[falls > change][:votes]
+    if len(before) < lead or len(after) < votes:
+        raise ValueError(f"{path}: {len(before)} integrations before the change and {len(after)} after, "
+                         f"{lead} and {votes} needed")
+    return after / before.mean()
 
 
 # conversion
@@ -134,24 +169,46 @@ def dac_steps(corner, rng, count):
 
 # trim search
 
-def search(offsets, trim, noise, rng):
+def switched_units(bit, cleared):
+    # unit gates in a lane that charge from nbias as the step for this bit begins: its
+    # own units, and the last bit's when that one was cleared and moves back; bit 5
+    # starts from code 0 with two segments, and bit 4 always moves one segment
+    if bit == 5:
+        return np.full(cleared.shape, 32)
+    if bit == 4:
+        return np.full(cleared.shape, 16)
+    return (1 << bit) + cleared * (16 if bit == 3 else 1 << (bit + 1))
+
+
+def search(offsets, trim, noise, rng, settling=None):
     # the sequencer's search at zero input: a step sets its bit, and keeps it when five of
     # at most eight decisions give the decision of code 0 (0); a 4:4 tie clears it. every
-    # lane steps together, so a step lasts until the slowest lane has five votes
+    # lane steps together, so a step lasts until the slowest lane has five votes. while
+    # nbias recovers from a step, the trial's shift from the balance point shrinks with
+    # the unit current, in proportion to the gates that the six lanes switched
     offsets = np.atleast_2d(offsets)
     codes = np.zeros(offsets.shape, dtype=int)
     cycles = np.full(offsets.shape[0], WAKE_CYCLES)
+    cleared = np.zeros(offsets.shape, dtype=int)
+    balance = (trim[31] + trim[32]) / 2
     for bit in range(TRIM_BITS - 1, -1, -1):
         trial = codes | (1 << bit)
-        threshold = offsets + trim[trial]
+        shift = trim[trial] - balance
+        if settling is None:
+            scale = np.ones((offsets.shape[0], CODES_PER_STEP))
+        else:
+            share = switched_units(bit, cleared).sum(axis=-1, keepdims=True) / SETTLING_UNITS
+            scale = 1 - (1 - np.asarray(settling)) * share
+        threshold = offsets[..., None] + balance + shift[..., None] * scale[:, None, :]
         draws = np.zeros(offsets.shape + (CODES_PER_STEP,))
         if noise:
             draws = rng.normal(0.0, noise, draws.shape)
-        ones = np.cumsum(draws > threshold[..., None], axis=-1)
+        ones = np.cumsum(draws > threshold, axis=-1)
         zeros = np.arange(1, CODES_PER_STEP + 1) - ones
         ended = (ones >= VOTES) | (zeros >= VOTES)
         length = np.where(ended.any(axis=-1), ended.argmax(axis=-1) + 1, CODES_PER_STEP)
         keep = zeros[..., -1] >= VOTES
+        cleared = (~keep).astype(int)
         codes = np.where(keep, trial, codes)
         cycles = cycles + 1 + length.max(axis=-1)
     return codes, cycles
@@ -215,7 +272,7 @@ def run(corner, converters=200, sndr_converters=20, seed=SEED):
     rng = np.random.default_rng(seed)
     lanes = STEPS + 1
     offsets = rng.normal(0.0, corner.offset_sigma, (converters, lanes))
-    trims, cycles = search(offsets, corner.trim, corner.noise_sigma, rng)
+    trims, cycles = search(offsets, corner.trim, corner.noise_sigma, rng, corner.settling)
     residuals = (offsets + corner.trim[trims]) / LSB
     down, up = dac_steps(corner, rng, converters)
 
@@ -235,5 +292,5 @@ def run(corner, converters=200, sndr_converters=20, seed=SEED):
 
 def nominal_widths(corner):
     # no mismatch and a noiseless search, as the schematic converts
-    trims, _ = search(np.zeros((1, STEPS + 1)), corner.trim, 0.0, None)
+    trims, _ = search(np.zeros((1, STEPS + 1)), corner.trim, 0.0, None, corner.settling)
     return code_widths(corner.trim[trims] / LSB, corner.down, corner.up)[0]

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from spenra.measure import crossing_time
+from spenra.measure import crossing_time, read_columns
 
 SPECTRUM = "noise_spectrum.txt"
 WINDOW = "noise_window.txt"
@@ -125,32 +125,6 @@ wrdata {WINDOW} v(ck) v(xp) v(xn) @n.xwindow.xcomparator.xinputp.nsg13_lv_nmos[g
 """
 
 
-def read_table(path, names, rows=2):
-    if not os.path.isfile(path):
-        raise ValueError(f"{path}: no such file")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < rows + 1:
-        raise ValueError(f"{path}: {max(len(lines) - 1, 0)} rows, at least {rows} needed")
-
-    header = [name.lower() for name in lines[0]]
-    table = np.empty((len(lines) - 1, len(header)))
-    for number, row in enumerate(lines[1:], start=2):
-        if len(row) != len(header):
-            raise ValueError(f"{path}:{number}: {len(row)} fields, header has {len(header)}")
-        try:
-            table[number - 2] = [float(field) for field in row]
-        except ValueError:
-            raise ValueError(f"{path}:{number}: non-numeric field") from None
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path}: non-finite value")
-
-    missing = [name for name in names if name.lower() not in header]
-    if missing:
-        raise ValueError(f"{path}: no vector {missing[0]!r}")
-    return {name: table[:, header.index(name.lower())] for name in names}
-
-
 def floor(frequency, density):
     # the lowest point of the input-referred spectrum, above the 1/f corner and below the
     # rise from the induced gate noise and the plate's pole; 1/f noise is left out, as the
@@ -186,16 +160,16 @@ def estimate(directory, vdd):
     # one integration window of white noise, sigma^2 = S / (2 T); the latch's own noise
     # after its nmos turn on, and the pair's further integration while it regenerates, are
     # left out, as is the top plates' sampled noise
-    spectrum = read_table(os.path.join(directory, SPECTRUM), SPECTRUM_NAMES)
+    spectrum = read_columns(os.path.join(directory, SPECTRUM), SPECTRUM_NAMES)
     _, density = floor(spectrum["frequency"], spectrum["inoise_spectrum"])
 
-    bias = {name: values[0] for name, values in read_table(os.path.join(directory, BIAS), BIAS_NAMES, rows=1).items()}
+    bias = {name: values[0] for name, values in read_columns(os.path.join(directory, BIAS), BIAS_NAMES, rows=1).items()}
     if not 0 < bias["fall"] < vdd:
         raise ValueError(f"latch threshold of {bias['fall']:.3f} V is outside 0 to vdd")
     if not (bias["gm_p"] > 0 and bias["gm_n"] > 0):
         raise ValueError("the input pair has no gm at the held bias")
 
-    record = read_table(os.path.join(directory, WINDOW), WINDOW_NAMES)
+    record = read_columns(os.path.join(directory, WINDOW), WINDOW_NAMES)
     time = record["time"]
     common = (record["v(xp)"] + record["v(xn)"]) / 2
     start, end = integration(time, record["v(ck)"], common, vdd, bias["fall"])

@@ -11,7 +11,7 @@ MIDDLE = 32
 BITS = (33, 34, 36, 40)
 CHECK = 31
 RECORDS = "trim_codes.txt"
-WINDOW = "100m"
+WINDOW = "150m"
 STEP = "10p"
 STOP = "4.5n"
 READ = "4.45n"
@@ -69,7 +69,7 @@ def bisection(codes, halvings):
         "",
         "* bisection",
         f"* {halvings} halvings of each code's window, all codes in one transient a step",
-        "* the windows are +-100 mV, since codes 0 and 63 reach 78 mV at slow_cold",
+        "* the windows are +-150 mV, since code 0 lies above 100 mV at ss, -40 C and 1.32 V",
         "* the last halvings land within a fraction of a millivolt of a threshold, so each decision",
         "* is read almost 2 ns after the clock (at slow_cold, 0.95 ns left one undecided)",
         f"let low = vector({len(codes)})",
@@ -97,7 +97,7 @@ def bisection(codes, halvings):
     return lines
 
 
-def deck(header, netlist, root, codes=CODES, halvings=10):
+def deck(header, netlist, root, codes=CODES, halvings=11):
     codes = tuple(codes)
     if not codes or len(set(codes)) != len(codes):
         raise ValueError(f"codes {codes}: a list of distinct codes expected")
@@ -168,7 +168,7 @@ def thresholds(path, vdd, codes=CODES):
 
 # characteristic
 
-def characteristic(thresholds, resolution=0.2e-3):
+def characteristic(thresholds, resolution=0.15e-3):
     # bits and segments against code 32, where both sides hold units, and codes 0 and 63
     # as measured; code 31 must agree with the sum within a bit-0 step
     missing = sorted(set(CODES) - set(thresholds))

@@ -10,7 +10,7 @@ ZERO = np.zeros(6)
 
 
 def corner(**changes):
-    values = dict(down=BINARY, up=BINARY, trim=0.06 - 0.0019 * np.arange(64), offset_sigma=0.004,
+    values = dict(down=BINARY, up=BINARY, trim=0.06 - 0.0019 * np.arange(64), settling=None, offset_sigma=0.004,
                   noise_sigma=0.0, gain=1.0, harmonics={}, reference_amplitude=32.0)
     values.update(changes)
     return model.Corner(**values)
@@ -238,6 +238,12 @@ def test_weights_refuse_missing_garbled_and_short_files(tmp_path):
 
 # whole model
 
+def test_run_with_a_settling_trim():
+    results = model.run(corner(settling=np.full(8, 0.9), noise_sigma=0.0005), converters=50, sndr_converters=2)
+    assert results.residuals.shape == (50, 6)
+    assert results.wake_cycles.shape == (50,)
+
+
 def test_run_of_an_ideal_corner():
     results = model.run(corner(), converters=50, sndr_converters=3)
     assert results.missing_codes == 0
@@ -245,3 +251,58 @@ def test_run_of_an_ideal_corner():
     assert np.abs(results.residuals).max() <= 0.0019 / model.LSB + 1e-9
     assert results.sndr_db.min() > 36.5
     assert results.nominal_widths[[15, 31, 47]] == pytest.approx([1.0, 1.0, 1.0], abs=0.15)
+
+
+# trim settling
+
+def write_settling(path, ratios, change=20.25e-9, period=5e-9, rows=None):
+    time = np.arange(0, 70e-9, 10e-12)
+    clock = np.where((time - 2.5e-9) % period < 1.5e-9, 1.2, 0.0)
+    current = np.full(time.shape, -8e-6)
+    falls = 4e-9 + period * np.arange(14)
+    later = falls[falls > change]
+    for fall, ratio in zip(later, ratios):
+        window = (time > fall) & (time < fall + 1e-9)
+        current[window] = -8e-6 * ratio
+    lines = ["time v(clk) i(vunit)"] + [f"{t:.6e} {c:.4f} {i:.6e}" for t, c, i in zip(time, clock, current)]
+    if rows is not None:
+        lines = lines[:rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_settling_reads_the_ratio_of_each_vote(tmp_path):
+    ratios = [0.5, 0.7, 0.8, 0.9, 0.95, 1.0, 1.0, 1.0]
+    path = write_settling(tmp_path / "settling.txt", ratios)
+    assert model.read_settling(path, 20.25e-9) == pytest.approx(ratios, abs=1e-6)
+
+
+def test_settling_refuses_missing_garbled_and_short_records(tmp_path):
+    with pytest.raises(ValueError):
+        model.read_settling(tmp_path / "none.txt", 20.25e-9)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(clk) i(vunit)\n0 1.2 x\n1e-9 0 1e-6\n")
+    with pytest.raises(ValueError):
+        model.read_settling(garbled, 20.25e-9)
+    short = write_settling(tmp_path / "short.txt", [1.0] * 8, rows=4000)
+    with pytest.raises(ValueError):
+        model.read_settling(short, 20.25e-9)
+
+
+def test_switched_units_count_the_bit_moving_back():
+    cleared = np.array([0, 1])
+    assert list(model.switched_units(5, cleared)) == [32, 32]
+    assert list(model.switched_units(4, cleared)) == [16, 16]
+    assert list(model.switched_units(3, cleared)) == [8, 24]
+    assert list(model.switched_units(1, cleared)) == [2, 6]
+
+
+def test_a_drooping_trim_clears_bits_it_should_keep():
+    # at bit 4 every lane moves a segment, the trial's shift is a third of its settled
+    # value through the first five votes, and code 16 reads 1 where it should read 0
+    trim = 0.06 - 0.0019 * np.arange(64)
+    offsets = np.full((1, 6), -0.02)
+    settled, _ = model.search(offsets, trim, 0.0, None)
+    drooping, _ = model.search(offsets, trim, 0.0, None, settling=np.array([1 / 3] * 5 + [1.0] * 3))
+    assert np.abs(offsets + trim[settled]).max() <= 0.0019
+    assert np.abs(offsets + trim[drooping]).max() > 0.0019

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from spenra import noise
+from spenra.measure import read_columns
 
 VDD = 1.2
 DENSITY = 3e-9
@@ -136,12 +137,12 @@ def test_floor_is_lowest_inside_sweep():
         noise.floor(rows[::-1, 0], rows[::-1, 1])
 
 
-def test_read_table_ngspice_layout(tmp_path):
+def test_read_columns_ngspice_layout(tmp_path):
     path = tmp_path / "spectrum.txt"
     path.write_text(" frequency         inoise_spectrum   \n"
                     " 1.0000000000e+06  1.1541470988e-08  \n"
                     " 1.2589254118e+06  1.0369696663e-08  \n")
-    table = noise.read_table(str(path), ["inoise_spectrum"])
+    table = read_columns(str(path), ["inoise_spectrum"])
     assert table["inoise_spectrum"][1] == pytest.approx(1.0369696663e-08)
 
 

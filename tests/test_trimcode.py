@@ -5,8 +5,8 @@ from spenra import trimcode
 from spenra.trimcode import CODES, Trim
 
 VDD = 1.2
-WINDOW = 100e-3
-HALVINGS = 10
+WINDOW = 150e-3
+HALVINGS = 11
 RESOLUTION = 2 * WINDOW / 2 ** HALVINGS
 
 FALLING = Trim(-0.9e-3, (-1.3e-3, -2.7e-3, -5.1e-3, -10.6e-3), (42.0e-3, 21.0e-3, 0.0, -21.5e-3), (41.5e-3, -41.8e-3),
@@ -131,7 +131,7 @@ def test_missing_halving(tmp_path):
 
 def test_no_bracket(tmp_path):
     known = known_thresholds(FALLING)
-    known[16] = -0.1
+    known[16] = -0.2
     with pytest.raises(ValueError):
         trimcode.thresholds(write(tmp_path / "trim_codes.txt", bisection_rows(known)), VDD)
 

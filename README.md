@@ -55,9 +55,9 @@ clone (Benches).
 | powerdown_current | at most 3 uA | 1.46 uA | fast_hot | met |
 | residual_offset | at most 0.15 LSB | slow_hot 0.009 to 0.197 LSB (three of six over); fast_cold 0.084 to 0.159 LSB in four samples (one over), and two samples with a comparator beyond 1.5 LSB | slow_hot, fast_cold | open |
 | code_width_low, mid, high | 0.5 to 1.5 LSB | typical 1.25, 0.97, 0.75; fast_cold 1.16, 0.94, 0.78; fast_hot 1.25, 0.91, 0.69; no figure at the slow corners, where transition 16 lies more than 1 LSB from ideal | all | open |
-| dnl | at most 0.5 LSB | 0.23 to 0.29 LSB (model) | all | met |
+| dnl | at most 0.5 LSB | 0.24 to 0.38 LSB (model) | all | met |
 | missing_codes | 0 | 0 (model) | all | met |
-| sndr | at least 33 dB (stretch 35 dB) | 35.81 to 37.31 dB (model) | all | met |
+| sndr | at least 33 dB (stretch 35 dB) | 35.73 to 37.16 dB (model) | all | met |
 | model_agreement | at most 0.15 LSB | the model's widths of codes 15 and 47 lie about 0.25 LSB from the transistors' at typical | all | open |
 | logic_bench, logic_reset, flow rows | | 0, 0, 0.226 ns, 0.068 ns, 0 | | met |
 
@@ -145,40 +145,43 @@ at 32 at the slow corners.
 The model (doc/model.rst) converts with the loop-unrolled algorithm on numbers from
 block runs at each corner: the residue steps of the five DAC bits on the top plates'
 real load, the trim DAC's threshold at eleven codes, the offset sigma of the pair and
-latch, the comparator's noise (an estimate from `.noise`) and the sampler's gain and
-harmonics at 95 MHz. It draws 200 converters with cmim mismatch and comparator offsets,
+latch, the comparator's noise (an estimate from `.noise`), the unit current's recovery
+after a trim step and the sampler's gain and harmonics at 95 MHz. It draws 200 converters with cmim mismatch and comparator offsets,
 runs the sequencer's search on each with noise, and converts a -0.5 dBFS sine near
 95 MHz with 20 of them and 0.5 ps rms jitter. `make model-plot` writes
 doc/plots/model.png, the worst converter's DNL and the lowest SNDR's spectrum at
 typical.
 
-| Corner | Largest \|DNL\| (LSB) | Missing codes | Lowest SNDR (dB) | Comparator noise (mV rms) |
-|---|---|---|---|---|
-| typical | 0.243 | 0 | 36.72 | 1.82 |
-| slow_hot | 0.295 | 0 | 35.81 | 2.42 |
-| slow_cold | 0.251 | 0 | 36.43 | 1.71 |
-| fast_cold | 0.231 | 0 | 37.31 | 1.33 |
-| fast_hot | 0.231 | 0 | 37.02 | 1.58 |
+| Corner | Largest \|DNL\| (LSB) | Missing codes | Lowest SNDR (dB) | Comparator noise (mV rms) | Largest residual offset (LSB) |
+|---|---|---|---|---|---|
+| typical | 0.277 | 0 | 36.68 | 1.82 | 0.24 |
+| slow_hot | 0.377 | 0 | 35.73 | 2.42 | 0.35 |
+| slow_cold | 0.283 | 0 | 36.45 | 1.71 | 0.27 |
+| fast_cold | 0.257 | 0 | 37.16 | 1.33 | 0.19 |
+| fast_hot | 0.237 | 0 | 37.05 | 1.58 | 0.21 |
 
 At typical the block runs give residue steps of 16.08, 8.06, 4.03, 2.02 and 1.01 LSB,
 an offset sigma of 3.87 mV and a third harmonic of -60.6 dBc on one side. The noise is
 an upper bound from `.noise` (doc/model.rst). Were all of it the pair's it would be 0.60
 to 0.96 mV, within the plan's 1.0 mV, and the bound that the model takes is over it at
-every corner. The searches leave residual offsets of 0.08 LSB rms and 0.27 LSB at most,
-and the wake lasts 48 cycles without noise and 51 to 63 with it (up to 315 ns). The
-model sets each trim step at once, and on transistors the residual offsets reach
-beyond 1.5 LSB in two of ten samples (residual_offset), so the dnl and missing_codes
-rows met here stand on that row. The model's widths of codes 15, 31 and 47 are 0.99,
-0.96 and 0.99 LSB at typical, where the transistors give 1.25, 0.97 and 0.75 LSB, so
-what moves transitions 16 and 48 on transistors is not in the model, and
-model_agreement is open. The model's trim run found codes 0 and 63 of the trim DAC
-24 mV off the line of the others at typical, and one always-on unit on each side of the
-trim DAC mended it (doc/failures.rst).
+every corner. After a search step that moves 96 unit gates the unit current is 0.58 to
+0.74 of its settled value at the first vote and 0.90 to 0.93 at the eighth, and the
+model's search sees the trial's shift shrink accordingly. The wake lasts 48 cycles
+without noise and up to 60 to 63 with it (315 ns). The model's residual offsets stay
+within 0.35 LSB, where the transistor offset runs left comparators beyond 1.5 LSB in
+two of ten samples (residual_offset), so the dnl and missing_codes rows met here stand
+on that row. The model's widths of codes 15, 31 and 47 are 0.99, 0.96 and 0.99 LSB at
+typical, where the transistors give 1.25, 0.97 and 0.75 LSB, so what moves transitions
+16 and 48 on transistors is not in the model, and model_agreement is open. The model's
+trim run found codes 0 and 63 of the trim DAC 24 mV off the line of the others at
+typical, and one always-on unit on each side of the trim DAC mended it
+(doc/failures.rst).
 
 The circuit faults are patches that signoff applies to a copy, a unit of DAC bit 2
 wired to the other top plate and the legs of trim bit 3 swapped between the sides.
-`make model` at typical then misses the dnl row: a scratch run gave 1.15 LSB and 2
-missing codes for the DAC unit, and 1.26 LSB and 1 missing code for the trim leg.
+`make model` at typical then misses the dnl and missing_codes rows: on patched copies of
+the working tree it gave 1.23 LSB, 2 missing codes and 32.5 dB for the DAC unit, and
+1.59 LSB and 4 missing codes for the trim leg.
 
 ### Crossed corners
 
@@ -199,8 +202,13 @@ three crossings at 1.32 V. The comparator bench gives no decision at 0.1 LSB at 
 C, 1.32 V and at ff, 125 C, 1.08 V, as at the fast corners. The capture bench passes at
 all six, and the start, ready and dac benches give figures within a few percent of the
 spread of the locked corners. The powerdown bench gives 1.80 uA at ff, 125 C, 1.08 V,
-where vrefp sits only 0.18 V below the reference switch's gate. The whole converter has
-not been run at a crossing.
+where vrefp sits only 0.18 V below the reference switch's gate. The model bench ran at
+the same six crossings on the working tree after 591f80e, with the offset sigma's latch
+referral taken from the locked corner of the same transistors and temperature, since
+the table holds the locked corners only. It gives a largest \|DNL\| of 0.23 to 0.42 LSB
+(0.42 at slow_hot with bcs passives), no missing code and an SNDR of 35.9 to 36.8 dB.
+Its trim run puts code 0 at +101 mV at ss, -40 C, 1.32 V, which set the run's window at
++-150 mV. The whole converter has not been run at a crossing.
 
 ## Sign-off
 
@@ -233,7 +241,10 @@ installs pytest, numpy and matplotlib from PyPI and calls `make check`.
 ## Benches
 
 CI runs `make check`, whose `signoff run` judges signoff/spenra.toml with the wake,
-sine, logic, flow and block benches. The conversion, offset and codewidth benches are
+sine, model, logic, flow and block benches. The model bench (benches/model.py) makes
+five block runs at its corner (the sampler bench's deck, benches/model/weights.sp,
+benches/model/settling.sp and the trim-code and noise decks that spenra/trimcode.py and
+spenra/noise.py write) and then the model, which takes a few seconds. The conversion, offset and codewidth benches are
 in benches/long.toml, which includes that configuration, and run by `make conversion`,
 `make offset`, `make codewidth` or, together with every other bench, `make long`. They
 took about 890 of the 1220 bench minutes of the clean-clone run of 745c9a0, every row
