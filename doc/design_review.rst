@@ -397,7 +397,7 @@ in the README and the block benches.
        0.98 ns to return to rest, which leaves a memory at the slow corners.
    * - C4
      - Open. The path passes at least 9.83 uA at every corner, but nbias is within 1 %
-       of final at 40 ns only at typical and the fast corners (2.24 % at slow_hot).
+       of final at 40 ns only at typical and the fast corners (2.32 % at slow_hot).
    * - C6
      - Built. The ready bench shows that two sagging outputs do not fire the next
        clock at every corner. The ready delay at slow_cold is 0.17 ns in the block

@@ -97,20 +97,26 @@ the 20 allowed to one run.
 Results
 -------
 
-The trim figures below come from the trim bench in the whole run of the README
-(commit b9b3c6b), with the top two bits as three thermometer segments. Thresholds
-are in mV of differential input, and sigma is the computed offset sigma of pair and
-latch.
+The trim figures below come from the trim bench in the CI run of commit d5f14bd, with
+the top two bits as three thermometer segments and one unit on each side always on.
+Thresholds are in mV of differential input, and sigma is the computed offset sigma of
+pair and latch.
 
 ========== ======== ======== ======== ======== ======== ========== =========== ==============
 Corner     Code 0   Code 31  Code 32  Code 63  Sigma    step_lsb   range_lsb   range_sigmas
 ========== ======== ======== ======== ======== ======== ========== =========== ==============
-typical    +41.48   +0.97    -0.97    -41.80   3.87     0.1031     4.442       10.76
-slow_hot   +38.36   +0.71    -0.71    -38.83   4.26     0.0760     4.117       9.05
-slow_cold  +58.36   +0.95    -0.97    -58.83   3.80     0.1021     6.250       15.43
-fast_cold  +41.33   +1.12    -1.12    -42.58   3.71     0.1198     4.475       11.31
-fast_hot   +52.11   +0.87    -0.87    -52.27   4.04     0.0927     5.567       12.91
+typical    +64.30   +0.95    -0.95    -64.45   3.87     0.1010     6.867       16.63
+slow_hot   +53.83   +0.69    -0.69    -53.98   4.26     0.0740     5.750       12.64
+slow_cold  +77.58   +0.91    -0.95    -77.58   3.80     0.0990     8.275       20.43
+fast_cold  +68.20   +1.10    -1.10    -68.20   3.71     0.1177     7.275       18.38
+fast_hot   +54.61   +0.83    -0.83    -54.61   4.04     0.0885     5.825       13.51
 ========== ======== ======== ======== ======== ======== ========== =========== ==============
+
+Before the always-on units, codes 0 and 63 sat about 24 mV inside the line of the other
+codes at typical (+41.48 and -41.80 mV in the run of b9b3c6b), because the empty side's
+drain node floated (doc/failures.rst). The model's trim run in the same CI run measures eleven
+codes, and at typical bits 0 to 3 move the threshold by -1.90, -3.66, -7.47 and -15.09 mV
+against code 32, each within 0.4 mV of twice the one below (doc/model.rst).
 
 Code 63 reads as a positive input at every corner. The step meets the plan's bound at
 every corner, with fast_cold at its upper edge. The mismatch run, which shows

@@ -38,11 +38,13 @@ reasons.
 ## Results
 
 Figures come from the schematic netlists (the slice is not drawn yet). The wake, sine,
-powerdown and block figures come from `.ci/run` in a fresh clone of commit ce1adc2,
-whose `signoff run signoff/spenra.toml` ended SIGNOFF OPEN. The conversion figures come
-from `signoff sim benches/long.toml conversion` on the same circuits, and the offset
-and codewidth figures from `signoff sim benches/long.toml offset codewidth` in the same
-clone (Benches).
+powerdown, model and block figures come from `.ci/run` in a fresh clone of commit
+d5f14bd, whose `signoff run signoff/spenra.toml` ended SIGNOFF OPEN. The conversion
+figures come from `signoff sim benches/long.toml conversion` on ce1adc2's circuits, and
+the offset and codewidth figures from `signoff sim benches/long.toml offset codewidth`
+in a clean clone of ce1adc2 (Benches). Those circuits lack the trim DAC's two always-on
+units, which moved the trim's end codes outward (the range grew from 9.1 to 15.4 sigma
+to 12.6 to 20.4 sigma) and the trim step by 0.002 LSB at most.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
@@ -111,11 +113,11 @@ The project's own rows hold the plan's block budgets.
 | sampler_settle | at most 1.0 ns | 0.86 to 1.73 ns | open |
 | sampler_sfdr | at least 48 dB | 43.6 to 50.5 dB (below at the fast corners) | open |
 | sampler_vgs, vgd, vds | at most 1.32 V | 1.53, 1.50 and 1.53 V at fast_cold | open |
-| trim_step | 0.055 to 0.12 LSB | 0.076 to 0.120 LSB | met |
-| trim_range | at least 5 sigma | 9.1 to 15.4 sigma | met |
+| trim_step | 0.055 to 0.12 LSB | 0.074 to 0.118 LSB | met |
+| trim_range | at least 5 sigma | 12.6 to 20.4 sigma | met |
 | capture_deadlines | 0 cases | 0 | met |
 | bias_path_current | at least 9.8 uA | 9.83 to 10.25 uA | met |
-| bias_settle | at most 1 % | 0.30 to 2.24 % (over at the slow corners) | open |
+| bias_settle | at most 1 % | 0.29 to 2.32 % (over at the slow corners) | open |
 | bias_power | at most 50 uW | 38 uW | met |
 
 At typical the conversion bench's stage table gives a start of 272 ps, decisions of
@@ -150,11 +152,11 @@ after a trim step and the sampler's gain and harmonics at 95 MHz. It draws 200 c
 runs the sequencer's search on each with noise, and converts a -0.5 dBFS sine near
 95 MHz with 20 of them and 0.5 ps rms jitter. `make model-plot` writes
 doc/plots/model.png, the worst converter's DNL and the lowest SNDR's spectrum at
-typical.
+typical. The figures below come from the model bench in the CI run of d5f14bd.
 
 | Corner | Largest \|DNL\| (LSB) | Missing codes | Lowest SNDR (dB) | Comparator noise (mV rms) | Largest residual offset (LSB) |
 |---|---|---|---|---|---|
-| typical | 0.277 | 0 | 36.68 | 1.82 | 0.24 |
+| typical | 0.277 | 0 | 36.69 | 1.82 | 0.24 |
 | slow_hot | 0.377 | 0 | 35.73 | 2.42 | 0.35 |
 | slow_cold | 0.283 | 0 | 36.45 | 1.71 | 0.27 |
 | fast_cold | 0.257 | 0 | 37.16 | 1.33 | 0.19 |
@@ -179,9 +181,9 @@ typical, and one always-on unit on each side of the trim DAC mended it
 
 The circuit faults are patches that signoff applies to a copy, a unit of DAC bit 2
 wired to the other top plate and the legs of trim bit 3 swapped between the sides.
-`make model` at typical then misses the dnl and missing_codes rows: on patched copies of
-the working tree it gave 1.23 LSB, 2 missing codes and 32.5 dB for the DAC unit, and
-1.59 LSB and 4 missing codes for the trim leg.
+`make model` at typical then misses the dnl and missing_codes rows: in the fault check
+of the CI run of d5f14bd it gave 1.23 LSB, 2 missing codes and 32.5 dB for the DAC unit,
+and 1.59 LSB and 4 missing codes for the trim leg.
 
 ### Crossed corners
 
@@ -264,13 +266,19 @@ counted 14.1 to 17.2 CPU minutes against 14.5 to 17.5 of wall time, and the sine
 | wake | benches/wake.py with the sequencer in Icarus, until eight valid codes | all | CI | 14.5 to 17.5 | 33.0 to 38.6 | 16.1 to 19.0 |
 | offset | benches/offset.py with the sequencer, search then an adaptive readout of 9 to 28 conversions | slow_hot, fast_cold, 6 samples | long | 15.4 to 16.7 slow_hot, 17.9 to 20.9 fast_cold | 28.2 to 31.9 slow_hot, 34.6 to 48.2 fast_cold | 16.2 to 27.5 |
 | codewidth | benches/codewidth.py, trim search then bisection of six transitions in 42 conversions | all | long | 24.2 to 28.7; 17.0 and 17.7 at the slow corners, which stopped at their window check | 47.3 to 53.9; 32.4 at slow_hot, which stopped at its window check | 18.6 to 39.6 |
+| model | benches/model.py, five block runs at the corner (sampler, DAC steps, trim at eleven codes, comparator noise, trim recovery) and the numpy model | all | CI | 6.7 to 8.5, in the CI run of d5f14bd | | |
 | sine | benches/sine.py, six idle periods and then 40 conversions of a -0.5 dBFS 95 MHz sine by adc_core, and alongside them the ORFS flow on the sequencer, its gate-level wake in Icarus and 8 periods of the routed sequencer in conversion | typical | CI | 13.7 | 30.6 | 27.2 CPU, in a scratch run at 08aaba5 |
 | bias | benches/bias.sp, six trim DACs on one bias | all | CI | 2.0 to 2.6 | 5.6 to 6.8 | 3.1 to 3.4 |
 | trim | benches/trim.sp, one comparator with its trim DAC at four codes | all | CI | 1.0 to 1.1 | 2.3 to 2.9 | 1.0 to 1.2 |
 | sampler, capture, powerdown | block benches | all, powerdown fast_hot | CI | 0.7 to 1.8 | 2.0 to 3.4 | 0.9 to 1.7 |
 | logic, flow | Icarus, and ORFS on sg13g2_stdcell | one | CI | 0.0 and 2.5 | 0.0 and 6.2 | 0.0 and 2.3 |
 
-`.ci/run` in a fresh clone of ce1adc2, with an empty HOME, took 20 minutes of wall time
+`.ci/run` in a fresh clone of d5f14bd, which adds the model bench and the two circuit
+faults, with an empty HOME, took 40 minutes of wall time (06:42 to 07:22), over CI's
+aim of 30, and ended SIGNOFF OPEN with 18 of 31 rows met and its three faults caught.
+The spec check took 1264 s and its bench runs about 150 minutes, 38 of them in the
+model bench and 72 in the wake. The fault check took 1031 s, since `make model` at
+typical runs once on a clean copy and once on each circuit fault. `.ci/run` in a fresh clone of ce1adc2, with an empty HOME, took 20 minutes of wall time
 (00:43 to 01:02) and ended SIGNOFF OPEN with 15 of 31 rows met, its bench runs about
 121 minutes in all. The wake at fast_cold was the longest, at 17.5 of its 60 minutes.
 The conversion bench ran on ce1adc2's circuits beside other work, 97 minutes in all,
