@@ -105,9 +105,9 @@ Parameters
 The noise sigma is an estimate from ``.noise``, since ngspice has no periodic noise
 analysis. Referred to the input, the pair's own noise grows as ``1/sqrt(f)`` and the
 trim DAC's as ``1/f``, and the run does not split them, so the model takes the second,
-an upper bound (1.8 mV at typical against 0.78 mV if all of it were the pair's). It
-leaves out 1/f noise, which each wake's search takes up, the latch's own noise after its
-NMOS turn on, and the sampled kT/C noise of the top plates.
+an upper bound (1.8 mV at typical in the CI run of d5f14bd, against 0.78 mV if all of
+it were the pair's). It leaves out 1/f noise, which each wake's search takes up, the
+latch's own noise after its NMOS turn on, and the sampled kT/C noise of the top plates.
 
 The kit's mismatch library draws one error a cmim instance, scaled by the area of one
 unit whatever its multiplier, so a mismatch run of the netlist gives a 16-unit half four
@@ -121,8 +121,8 @@ What the model leaves out
   settled bias. On transistors the offset runs left comparators beyond 1.5 LSB in two
   of ten samples, and the model's residual offsets are the figure to compare with them.
 - The conversion memory that the conversion bench shows at the slow corners: a scratch
-  run at slow_cold put the top plates 0.17 LSB apart for the same input after codes 31
-  and 32, and 0.4 LSB off after a full-scale step.
+  run at slow_cold on the working tree after 02aba70 put the top plates 0.17 LSB apart
+  for the same input after codes 31 and 32, and 0.4 LSB off after a full-scale step.
 - The DAC's settling at the next comparator's clock, and the top-plate common mode's
   pull on each comparator's threshold. On transistors at typical codes 15 and 47 are
   1.25 and 0.75 LSB wide, where the model gives about 1.0, so the agreement row is
